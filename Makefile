@@ -1,0 +1,42 @@
+# ============================================================================
+# Makefile  build, simulate and sign off the coeladder converter
+# ============================================================================
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER  ?= tt
+BENCH   ?= convert
+
+SEQUENCER_VVP := build/sim/coeladder_seq.vvp
+SEQUENCER_SRC := rtl/coeladder_seq.sv benches/cosim/coeladder_seq_cosim.sv
+
+.PHONY: all build sim test pending clean
+
+all: build
+
+# ---- build ------------------------------------------------------------------
+build: $(SEQUENCER_VVP)
+
+$(SEQUENCER_VVP): $(SEQUENCER_SRC)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(SEQUENCER_SRC)
+
+# ---- one bench at one corner ------------------------------------------------
+sim: build
+	signoff sim signoff/coeladder.toml $(BENCH) --corner $(CORNER)
+
+# ---- sign-off of every configuration ----------------------------------------
+test: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

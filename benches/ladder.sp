@@ -1,0 +1,121 @@
+ladder tap settling on dac_core
+* ============================================================================
+* ladder.sp  ladder tap settling through one conversion
+* ============================================================================
+
+.include cells/dac_core.spice
+
+.option method=gear reltol=1e-4
+
+* ---- supplies and reference ------------------------------------------------------
+vdd   vdda 0     {vdd}
+vrs   vref_src 0 {vref}
+rref  vref_src vref 100
+
+* ---- input and top-plate load ------------------------------------------------------
+* vin sits at code 139, so the top plate stays near its start in every trial.
+vin   vin_src 0  0.5449
+rin   vin_src vin_bus 10k
+xcpre top 0 cparasitic c=20f
+vaz   az_level 0 0.36
+rhold az_level top 100G
+
+* ---- sequence ----------------------------------------------------------------------
+* One conversion of code 139 (1000 1011). Keeping b3 loads n1 through the later
+* trials, the heaviest case, and dropping b2 adds the unload edge at cycle 12.
+.param tr=0.1n
+vsample s_src 0 pwl(0 {vdd} 6u {vdd} {6u+tr} 0)
+vlad    l_src 0 pwl(0 0 4u 0 {4u+tr} {vdd} 6u {vdd} {6u+tr} 0 9u 0 {9u+tr} {vdd} 14u {vdd} {14u+tr} 0)
+vdp3    p3_src 0 pwl(0 0 6u 0 {6u+tr} {vdd})
+vdp2    p2_src 0 pwl(0 0 7u 0 {7u+tr} {vdd} 8u {vdd} {8u+tr} 0)
+vdp1    p1_src 0 pwl(0 0 8u 0 {8u+tr} {vdd} 9u {vdd} {9u+tr} 0)
+vdp0    p0_src 0 pwl(0 0 9u 0 {9u+tr} {vdd} 10u {vdd} {10u+tr} 0)
+vdl3    l3_src 0 pwl(0 0 10u 0 {10u+tr} {vdd})
+vdl2    l2_src 0 pwl(0 0 11u 0 {11u+tr} {vdd} 12u {vdd} {12u+tr} 0)
+vdl1    l1_src 0 pwl(0 0 12u 0 {12u+tr} {vdd})
+vdl0    l0_src 0 pwl(0 0 13u 0 {13u+tr} {vdd})
+
+xbs  sample    s_src  vdda 0 sg13g2_buf_1
+xbl  ladder_en l_src  vdda 0 sg13g2_buf_1
+xbp3 dp3       p3_src vdda 0 sg13g2_buf_1
+xbp2 dp2       p2_src vdda 0 sg13g2_buf_1
+xbp1 dp1       p1_src vdda 0 sg13g2_buf_1
+xbp0 dp0       p0_src vdda 0 sg13g2_buf_1
+xbl3 dl3       l3_src vdda 0 sg13g2_buf_1
+xbl2 dl2       l2_src vdda 0 sg13g2_buf_1
+xbl1 dl1       l1_src vdda 0 sg13g2_buf_1
+xbl0 dl0       l0_src vdda 0 sg13g2_buf_1
+
+* ---- device under test ---------------------------------------------------------------
+xdut top vin_bus vref sample ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0 vdda 0 dac_core
+
+.save v(vref) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5)
+
+* ---- analysis ------------------------------------------------------------------------
+.control
+tran 0.2n 14.5u 0 1n
+linearize
+let t  = time
+let dt = t[1] - t[0]
+let e1 = v(xdut.n1)
+let e2 = v(xdut.n2)
+let e3 = v(xdut.n3)
+let e4 = v(xdut.n4)
+let e5 = v(xdut.n5)
+
+* ---- tap ratios --------------------------------------------------------------------
+* taken at 9.99 us: ladder on and settled, no unit on a tap
+let iref = floor((9.99u - t[0]) / dt + 0.5)
+let vr = v(vref)[iref]
+let r1 = e1[iref] / vr
+let r2 = e2[iref] / vr
+let r3 = e3[iref] / vr
+let r4 = e4[iref] / vr
+let r5 = e5[iref] / vr
+echo "ratio_n1 = $&r1"
+echo "ratio_n2 = $&r2"
+echo "ratio_n3 = $&r3"
+echo "ratio_n4 = $&r4"
+echo "ratio_n5 = $&r5"
+
+* ---- settling after each edge ------------------------------------------------------
+* Each window ends just before the next edge, where the final values are
+* taken. The figure is the last time any tap is more than 1 mV from its
+* final value, so a tap that never settles reads close to the whole window.
+* A ladder that is not on, or an enable edge that moves no tap, reads 9999.
+compose edges values 4u 9u 10u 11u 12u 13u
+let worst = 0
+if abs(r1 - 0.5) > 0.01
+  let worst = 9999
+end
+let k = 0
+while k < length(edges)
+  let t0   = edges[k]
+  let tend = t0 + 990n
+  let iend = floor((tend - t[0]) / dt + 0.5)
+  let d1 = abs(e1 - e1[iend])
+  let d2 = abs(e2 - e2[iend])
+  let d3 = abs(e3 - e3[iend])
+  let d4 = abs(e4 - e4[iend])
+  let d5 = abs(e5 - e5[iend])
+  let m12 = (d1 + d2 + abs(d1 - d2)) / 2
+  let m34 = (d3 + d4 + abs(d3 - d4)) / 2
+  let m14 = (m12 + m34 + abs(m12 - m34)) / 2
+  let err = (m14 + d5 + abs(m14 - d5)) / 2
+  let late = (err gt 1m) * (t ge t0) * (t le tend) * (t - t0)
+  let settled = vecmax(late) * 1e9
+  if k < 2
+    if settled = 0
+      let settled = 9999
+    end
+  end
+  echo edge at $&t0 s settles in $&settled ns
+  if settled > worst
+    let worst = settled
+  end
+  let k = k + 1
+end
+echo "settle_ns = $&worst"
+.endc
+
+.end

@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# ============================================================================
+# power.sh  analog and reference power bench at one corner
+# ============================================================================
+set -euo pipefail
+
+root=$PWD
+run=$SIGNOFF_DIR
+
+# ---- deck -----------------------------------------------------------------
+# ngspice lowers the case of a d_cosim path, so the sequencer is linked
+# into the run folder under a lower-case name.
+ln -sf "$root/build/sim/coeladder_seq.vvp" "$run/coeladder_seq.vvp"
+sed 's|\$ROOT/build/sim/coeladder_seq.vvp|./coeladder_seq.vvp|' \
+    "$root/benches/sequencer_fixture.spice" > "$run/sequencer_fixture.spice"
+grep -v -i '^\.include' "$root/cells/coeladder_analog.spice" > "$run/coeladder_analog_top.spice"
+
+{
+    sed -n 1p "$root/benches/power.sp"
+    cat "$SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    sed 1d "$root/benches/power.sp"
+} > "$run/power.sp"
+
+# ---- run ------------------------------------------------------------------
+cd "$run"
+ngspice -b power.sp > power.log 2>&1 || { tail -20 power.log; exit 1; }
+if grep -E -q '^(Error|ERROR)|error:|Timestep too small|aborted' power.log; then
+    grep -E '^(Error|ERROR)|error:|Timestep too small|aborted' power.log | head -5
+    exit 1
+fi
+
+for figure in analog_uw reference_uw analog_reference_uw; do
+    line=$(grep -E "^$figure +=" power.log) || { echo "power.sh: $figure missing from power.log"; exit 1; }
+    echo "$line" | awk '{print $1 " = " $3}'
+done

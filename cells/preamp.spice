@@ -1,0 +1,59 @@
+* ============================================================================
+* preamp.spice  auto-zeroed PMOS preamplifier with constant-gm bias
+* ============================================================================
+
+.subckt preamp vx vx_az op on az bias_en vdda vssa
+
+* ---- local drivers -----------------------------------------------------------
+xmenbn enb   bias_en vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xmenbp enb   bias_en vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xmenn  en    enb     vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xmenp  en    enb     vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+* One driver serves both az switches, so their gate edges are the same edge.
+xmazbn azb   az      vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xmazbp azb   az      vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xmazsn azs   azb     vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xmazsp azs   azb     vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+
+* ---- bias core ---------------------------------------------------------------
+xmn1   vbn   vbn  vssa vssa sg13_lv_nmos w=8u  l=1u            $ weak inversion at 0.5 uA
+xmn2   n2d   vbn  rb   vssa sg13_lv_nmos w=64u l=1u ng=8       $ K = 8, so I R_B = VT ln 8
+xmn2e  vbp   en   n2d  vssa sg13_lv_nmos w=1u  l=0.13u         $ opens the wide xmn2 path in power-down
+xrbh   rb    rbm  vssa      rhigh w=1u   l=53.5u               $ R_B 76 k of 140 k typ
+xrbp   rbm   vssa vssa      rppd  w=0.5u l=124.6u              $ 64 k, +170 ppm/K flattens V_az over T
+xmp1   vbn   vbp  vdda vdda sg13_lv_pmos w=2u  l=4u            $ 0.5 uA, moderate inversion
+xmp2   vbp   vbp  vdda vdda sg13_lv_pmos w=2u  l=4u
+xmpdp  vbp   en   vdda vdda sg13_lv_pmos w=0.6u l=0.13u        $ power-down: mirrors and tail off
+xmpdn  vbn   enb  vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xcbp   vbp   vssa           cparasitic c=5f                    $ vbp line to the tail
+
+* ---- start-up ----------------------------------------------------------------
+* sup starts low (reset in power-down, held by xcsu through a supply ramp) and
+* lets xmsi push current into vbn; the running core charges sup to vdda, after
+* which the branch carries only leakage.
+xmsu   sup   vbp  vdda vdda sg13_lv_pmos w=2u   l=4u           $ 0.5 uA copy charges sup in 0.1 us
+xmsr   sup   enb  vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xcsu   sup   vssa           cap_cmim w=5u l=5u                 $ 38 fF
+xmse   inj   enb  vdda vdda sg13_lv_pmos w=0.3u l=0.13u        $ no kick current in power-down
+xmsi   vbn   sup  inj  vdda sg13_lv_pmos w=0.3u l=0.13u
+
+* ---- input pair and loads ----------------------------------------------------
+xmt    cs    vbp  vdda vdda sg13_lv_pmos w=16u l=4u ng=8       $ 8 x xmp1: 4 uA tail, 0.7 nA off at ff
+xmpa   op    vx   cs   cs   sg13_lv_pmos w=16u l=0.25u ng=4    $ gm/Id 22 at ff, pair sigma 1.6 mV
+xmpb   on    hold cs   cs   sg13_lv_pmos w=16u l=0.25u ng=4    $ W also sets gate tunnelling, 110 pA at ff
+xrla   op    vssa vssa      rhigh w=1u l=127u                  $ 180 k: V_az = I_D R_L = 0.38 V typ
+xrlb   on    vssa vssa      rhigh w=1u l=127u
+xmcla  op    op   on   vssa sg13_lv_nmos w=1u l=1u             $ clamps op - on near 0.3 V, idle at balance
+xmclb  on    on   op   vssa sg13_lv_nmos w=1u l=1u
+xcop   op    vssa           cparasitic c=10f                   $ wire to the latch
+xcon   on    vssa           cparasitic c=10f
+
+* ---- auto-zero switches and hold -------------------------------------------
+* Thick-oxide switches: a longer thin-oxide channel leaks more in this kit
+* (1.4 nA at L = 1 um, ff 85 C), the thick-oxide one 5 to 17 pA.
+xsa    vx_az azs  op   vssa sg13_hv_nmos w=2u l=0.45u          $ 55 k at ss, far above the loop's UGF
+xsb    hold  azs  on   vssa sg13_hv_nmos w=2u l=0.45u
+xch    hold  vssa           cap_cmim w=32.6u l=32.6u           $ 1.60 pF: 21 units plus top-plate wiring
+xchw   hold  vssa           cparasitic c=5f
+
+.ends preamp
