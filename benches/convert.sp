@@ -18,14 +18,17 @@ coeladder convert: back-to-back conversions of a stepped input
 .param tstep=5.2u tedge=5n
 
 * ---- supplies and references ---------------------------------------------
-vdda    vdda   0  {vdd}
-vddd    vddd   0  {vdd}
-vref    vref_s 0  {vref}
+* The supplies, the reference and the input rise together from zero, so the
+* operating point is the trivial one and the circuit powers up as on chip.
+.param tramp=0.5u
+vdda    vdda   0  PWL(0 0 {tramp} {vdd})
+vddd    vddd   0  PWL(0 0 {tramp} {vdd})
+vref    vref_s 0  PWL(0 0 {tramp} {vref})
 rref    vref_s vref 100
 
 * ---- input through 10 kohm -----------------------------------------------
 vin vin_s 0 PWL(
-+ 0                {code0/256*vref}
++ 0 0 {tramp}      {code0/256*vref}
 + {5u+0*16u+tstep} {code0/256*vref}  {5u+0*16u+tstep+tedge} {code1/256*vref}
 + {5u+1*16u+tstep} {code1/256*vref}  {5u+1*16u+tstep+tedge} {code2/256*vref}
 + {5u+2*16u+tstep} {code2/256*vref}  {5u+2*16u+tstep+tedge} {code3/256*vref}

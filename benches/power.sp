@@ -10,13 +10,16 @@ coeladder power: analog and reference power over four conversions
 .include coeladder_analog_top.spice
 
 * ---- supplies and references ---------------------------------------------
-vdda    vdda   0  {vdd}
-vddd    vddd   0  {vdd}
-vref    vref_s 0  {vref}
+* The supplies, the reference and the input rise together from zero, so the
+* operating point is the trivial one and the circuit powers up as on chip.
+.param tramp=0.5u
+vdda    vdda   0  PWL(0 0 {tramp} {vdd})
+vddd    vddd   0  PWL(0 0 {tramp} {vdd})
+vref    vref_s 0  PWL(0 0 {tramp} {vref})
 rref    vref_s vref 100
 
 * ---- input: a slow ramp across the range ---------------------------------
-vin vin_s 0 PWL(0 0.1 85u 0.9)
+vin vin_s 0 PWL(0 0 {tramp} 0.1 85u 0.9)
 rin vin_s vin 10k
 
 * ---- clock and enable ----------------------------------------------------

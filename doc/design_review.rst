@@ -1,0 +1,204 @@
+==============================
+coeladder design review
+==============================
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan. Two later changes (the sampler's delayed
+opening and the NOR hold latch) were reviewed the same way. Each failing
+case below gives its severity, the fix or the reason for none, the test
+or run that covers it, and its status on the schematic.
+
+1. Findings on the plan
+=======================
+
+The table below lists the findings R1 to R11 on the first plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - With an NMOS pair the auto-zero level sits near vdda, so the b7
+       trial lifts the top plate 0.1 to 0.35 V above vdda and forward-biases
+       the az switch.
+     - serious
+     - PMOS pair with rhigh loads to ground, V_az = I_D R_L (0.324 V ss,
+       0.382 V tt, 0.418 V ff); the loads hold the top plate at ground in
+       power-down.
+     - convert and first_conversion print the top plate's extremes, held
+       by the rows top_plate_low/high and first_top_plate_low/high
+       (-0.1 V to vdda). Covered.
+   * - R2
+     - Back to back, a 0 to 0.988 V input step kicks the top plate by
+       0.72 V at cycle 0, because the array still holds the last code.
+     - serious
+     - Cycle 15 parks the array on the mid-scale pattern with az closed.
+     - convert steps 0 V to 0.988 V and back. Covered.
+   * - R3
+     - The ladder's load step through a 1 kohm reference gives 0.65 to
+       0.75 LSB of DNL at code 224.
+     - serious
+     - vref from 100 ohm or less in every bench; the model is to carry the
+       source resistance.
+     - Every bench drives vref through 100 ohm. The model's DNL row is not
+       built yet (pending).
+   * - R4
+     - Narrow rhigh units and a weak gate switch lift the worst DNL of 200
+       draws to 0.43 to 0.52 LSB.
+     - serious
+     - rhigh units 1 um x 108 um; gate PMOS 10 um, 0.11 % of 2 R_u at ff.
+     - ladder prints each tap's ratio to vref. Model DNL pending.
+   * - R5
+     - Minimum regeneration pairs add about 4.5 mV at the latch, and the
+       30-draw offset figure exceeds 3 mV for some seeds.
+     - moderate
+     - Regeneration pairs with L of 0.26 um or more, sized with the input
+       pair against a latch sigma of about 3 mV.
+     - offset row, 30 draws at tt.
+   * - R6
+     - az opens on the edge that resets the StrongARM, so its reset kick
+       passes the closed az switches and is frozen as offset.
+     - moderate
+     - The latch is held in reset while az is high.
+     - offset row.
+   * - R7
+     - At ff 85 C the open az switch leaks enough in the first trials to
+       turn code 253 into 252.
+     - moderate
+     - Thick-oxide az switches, 5 to 17 pA with 0.5 to 0.8 V across them
+       at ff 85 C. Gate tunnelling of the input pair (111 pA) remains.
+     - first_conversion at ff for codes 2 and 253.
+   * - R8
+     - At ss -20 C an L = 0.13 um sampling TG is 50 to 100 kohm at
+       mid-scale, so sampling is slower than planned.
+     - moderate
+     - Sampler and vin legs at L = 0.3 um: 2.6 kohm at 0.54 V, 5.6 kohm
+       worst for the sampler, 17.9 kohm worst for the small vin legs.
+     - Conductance sweep at ss -20 C (block run); first_conversion at ss
+       for codes 128 and 165.
+   * - R9
+     - A synchronous en leaves bias and ladder on when the clock stops in
+       the cycle where en falls, and leaves dout and drdy unknown.
+     - moderate
+     - en clears every flop through its reset pin and is released through
+       a two-flop synchroniser.
+     - powerdown stops the clock in the cycle where en falls. The Icarus
+       reset test is not built yet (pending).
+   * - R10
+     - If dl still holds the last result while the ladder runs in cycles 4
+       and 5, code 15 followed by 0 V reads 15.
+     - low
+     - The sequencer clears dp and dl whenever sample is high, and the DAC
+       gives sample priority.
+     - convert converts code 15 followed by 0 V. The assertion in the
+       sequencer bench is not built yet (pending).
+   * - R11
+     - CI needs about 11,500 core-seconds, and a fault on the offset row
+       takes it to 41 minutes.
+     - moderate
+     - Offset search after one auto-zero, TMAX set, faults aimed at short
+       benches.
+     - Each bench timed once at ss; CI time recorded with the run.
+
+2. Findings on the second reading of the plan
+=============================================
+
+The cases S1 to S4 came from a second reading of the plan and the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - S1
+     - With sample high until cycle 6, a full-scale step of vin inside
+       cycle 5 drives the floating top plate to about -0.42 V, and the
+       clamped charge corrupts the held sample.
+     - serious
+     - The sampler opens 5 to 15 ns after az falls, through a local
+       falling-edge delay, so the pin is isolated before cycle 6.
+     - convert steps every level at cycle 5 + 200 ns, including 0.988 V
+       down to 0 V and 0 V up to 0.988 V; first_conversion steps to the far
+       end of the range at cycle 5 + 200 ns.
+   * - S2
+     - A NAND SR latch behind a PMOS-input StrongARM is forced to 1 on both
+       outputs in reset, so comp starts toward 1 on the edge where the
+       sequencer takes it.
+     - serious
+     - NOR SR latch, which holds with both inputs low.
+     - resolve requires each decision to stand at the end of the
+       following clk-high phase.
+   * - S3
+     - Wiring capacitance of the drawn array can shift the 127-to-128 step
+       by 0.33 LSB while a model with nominal weights still reports 0.38
+       LSB of DNL.
+     - serious
+     - The model is to take every bit's top-plate weight, and C0's, from
+       the extracted dac_core at each corner.
+     - Not built yet: the drawn core and the model are pending.
+   * - S4
+     - A constant-gm bias stuck near zero current after a supply ramp
+       looks settled at once against its own final value.
+     - serious
+     - The startup bench centres its 5 % band on a copy of the bias forced
+       into the started state, and fails when the band is never reached;
+       it ramps the supply with bias_en high, fast and slow.
+     - startup row (bias_startup).
+
+3. Findings on the changes
+==========================
+
+The changes for S1 and S2 were given to a fresh reader with the
+specification alone. Its findings C1 to C4 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - C1
+     - The convert levels 128, 0, 253, 0, 1.0 V, 15, 0, 1.0 V let 9 of the
+       28 swaps of two bit weights through, among them a 32 LSB swap of
+       the 4C and 2C groups.
+     - moderate
+     - Nine conversions of eight code centres, 146, 15, 0, 253, 0, 37, 219,
+       74, 110. Only the b1/b0 swap, a 1 LSB error, passes.
+     - convert.
+   * - C2
+     - Only the first level of convert is a first conversion after
+       enable from power-down.
+     - moderate
+     - None needed in convert: the binding row is judged by
+       first_conversion, one power-down and enable for each of its eight
+       levels, which now also steps the pin inside cycle 5.
+     - first_conversion.
+   * - C3
+     - With the hold side's auto-zero loop closed, a break at the top-plate
+       gate alone gives a return ratio of A/(A + 2), which never reaches
+       0 dB.
+     - moderate
+     - The autozero bench reports the differential loop from the single
+       break and a read of the hold node; a copy of the cell with both
+       gates broken agreed within 0.5 deg.
+     - autozero_pm row.
+   * - C4
+     - A NOR latch with both inputs low has no defined state, and an
+       operating point can leave it metastable and drawing current.
+     - low
+     - The latch's hold stage is reset while bias_en is low, so comp is
+       defined in power-down and from enable on.
+     - powerdown.
