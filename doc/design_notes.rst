@@ -71,3 +71,146 @@ Fix
    which leaves 111 pA. It stays open as a budget item: the output only
    saturates in the first trials, about 0.1 LSB. The first_conversion runs
    at ff for codes 2 and 253 are the test that shows it in the code.
+
+2. DAC core and sampler
+=======================
+
+2.1 Vin legs too weak at ss
+---------------------------
+
+Symptom
+   The 1.2 um vin-leg transmission gates of the small groups reached
+   21 kohm at ss -20 C 1.08 V (block sweep), above the 20 kohm budget.
+
+Cause
+   Both halves of the gate are near threshold there for mid-scale inputs.
+
+Fix
+   1.4 um at L = 0.3 um, which gives 17.9 kohm worst case. The sampler
+   itself went from L = 0.13 um (17 kohm peak near 0.55 V) to 0.3 um
+   (5.6 kohm worst case).
+
+2.2 Power-down leakage of the switch logic
+------------------------------------------
+
+Symptom
+   dac_core drew 32 nA at ff 1.32 V 85 C in power-down (block run).
+
+Cause
+   Every single-NMOS inverter leaked about 0.5 nA, and in this kit an
+   NMOS leaks more, not less, as its channel grows (1.9 nA/um at 0.13 um,
+   10 nA/um at 0.3 um at ff 85 C).
+
+Fix
+   Stacked NMOS pairs at L = 0.13 um in every local gate, PMOS at
+   L = 0.5 um: 23.5 nA.
+
+2.3 Sampler delay too short at ff
+---------------------------------
+
+Symptom
+   The first delay opened the sampler 3.1 ns after az at ff, against a
+   few nanoseconds wanted after the az switch opens.
+
+Cause
+   The delay PMOS was too strong for its 24 fF load.
+
+Fix
+   A 0.15/1.5 um PMOS charging a 38 fF cap_cmim: 4.6 ns at ff -20 C, 7.9 ns
+   at tt, 12 to 15 ns at ss.
+
+3. Latch
+========
+
+3.1 Offset at the edge of its budget
+------------------------------------
+
+Symptom
+   The first cut had a latch offset sigma of 2.88 mV over 30 draws at tt.
+
+Cause
+   A strong tail with a 5/1 um pair gave a gain of only about 3.5 ahead
+   of the regeneration pairs.
+
+Fix
+   A weak 0.3/1 um tail and a 10/0.5 um pair, which keep the pair in weak
+   inversion: 1.50 mV.
+
+3.2 Decision energy
+-------------------
+
+Symptom
+   160 fJ a decision at tt.
+
+Cause
+   After the decision the tail and drains charged to vdda, and the charge
+   on the 5 um2 pair was dumped at every reset.
+
+Fix
+   Stop devices gated by the outputs pinch the tail off once one output
+   is high: 107 fJ at tt. The winning output still idles below vdda, which
+   leaves 232 fJ at ff.
+
+3.3 Hold latch undefined in power-down
+--------------------------------------
+
+Symptom
+   With both StrongARM outputs low, a NOR hold latch has no defined state,
+   and a symmetric operating point can leave it metastable and drawing
+   current in power-down.
+
+Cause
+   The hold state of the NOR latch is also its power-down state.
+
+Fix
+   The q side of the hold latch takes bias_off as a third input, so comp
+   rests at 0 while bias_en is low.
+
+4. Whole converter and benches
+==============================
+
+4.1 Operating point failing at ss
+---------------------------------
+
+Symptom
+   convert, first_conversion (7 of 24 runs), resolve at ss and two offset
+   draws at tt stopped with "Transient op failed, timestep too small".
+
+Cause
+   The operating point of the whole circuit with its latches, bias loop
+   and floating top plate did not converge, and the transient fallback
+   failed as well.
+
+Fix
+   Every whole-circuit bench ramps vdda, the digital supply, vref and the
+   input from zero in 0.5 us, so the operating point is the trivial one
+   and the circuit powers up as on chip. All of them ran at ss afterwards.
+
+4.2 Sequencer bits reversed in co-simulation
+--------------------------------------------
+
+Symptom
+   A co-simulated counter counted from the wrong input.
+
+Cause
+   d_cosim maps the first node of its list to the most significant bit of
+   the module's vector.
+
+Fix
+   The wrapper assigns the sequencer's ports with that order, and the
+   fixture lists clk, en, comp and the outputs from the top bit down.
+
+4.3 Offset bench reading the wrong edge
+---------------------------------------
+
+Symptom
+   The first offset runs never found a trip.
+
+Cause
+   Below the held level the comparator keeps the bit, so comp starts at 1
+   and falls at the trip; the bench waited for a rise. The az phase had also
+   started low, leaving the top plate floating at the operating point.
+
+Fix
+   The bench starts in auto-zero and looks for the falling edge, and reads
+   -99 mV when the first strobe already shows the trip.

@@ -129,7 +129,10 @@ specification.
        falling-edge delay, so the pin is isolated before cycle 6.
      - convert steps every level at cycle 5 + 200 ns, including 0.988 V
        down to 0 V and 0 V up to 0.988 V; first_conversion steps to the far
-       end of the range at cycle 5 + 200 ns.
+       end of the range at cycle 5 + 200 ns. The case held: with the sampler
+       following sample alone, first_conversion at tt read 251 for code 253
+       and took the top plate to -0.42 V, and 1.14 V for code 2 (copy of
+       the project, outside CI). With the fix both read exactly.
    * - S2
      - A NAND SR latch behind a PMOS-input StrongARM is forced to 1 on both
        outputs in reset, so comp starts toward 1 on the edge where the

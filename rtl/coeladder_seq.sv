@@ -2,6 +2,8 @@
 // coeladder_seq.sv  SAR sequencer of the coeladder converter
 // ============================================================================
 
+`timescale 1ns / 1ps
+
 module coeladder_seq (
     input  logic       clk,
     input  logic       en,
