@@ -32,13 +32,13 @@ The table below lists the findings R1 to R11 on the first plan.
        power-down.
      - convert and first_conversion print the top plate's extremes, held
        by the rows top_plate_low/high and first_top_plate_low/high
-       (-0.1 V to vdda). Covered.
+       (-0.1 V to vdda). Met: -0.057 V lowest, at least 0.39 V below vdda.
    * - R2
      - Back to back, a 0 to 0.988 V input step kicks the top plate by
        0.72 V at cycle 0, because the array still holds the last code.
      - serious
      - Cycle 15 parks the array on the mid-scale pattern with az closed.
-     - convert steps 0 V to 0.988 V and back. Covered.
+     - convert steps 0 V to 0.988 V and back. Met, 0 LSB at every corner.
    * - R3
      - The ladder's load step through a 1 kohm reference gives 0.65 to
        0.75 LSB of DNL at code 224.
@@ -59,20 +59,21 @@ The table below lists the findings R1 to R11 on the first plan.
      - moderate
      - Regeneration pairs with L of 0.26 um or more, sized with the input
        pair against a latch sigma of about 3 mV.
-     - offset row, 30 draws at tt.
+     - offset row, 30 draws at tt. Met: 1.22 mV (mean 0.02 mV, sigma
+       0.40 mV).
    * - R6
      - az opens on the edge that resets the StrongARM, so its reset kick
        passes the closed az switches and is frozen as offset.
      - moderate
      - The latch is held in reset while az is high.
-     - offset row.
+     - offset row. Met, as above.
    * - R7
      - At ff 85 C the open az switch leaks enough in the first trials to
        turn code 253 into 252.
      - moderate
      - Thick-oxide az switches, 5 to 17 pA with 0.5 to 0.8 V across them
        at ff 85 C. Gate tunnelling of the input pair (111 pA) remains.
-     - first_conversion at ff for codes 2 and 253.
+     - first_conversion at ff for codes 2 and 253. Met, both exact.
    * - R8
      - At ss -20 C an L = 0.13 um sampling TG is 50 to 100 kohm at
        mid-scale, so sampling is slower than planned.
@@ -80,22 +81,22 @@ The table below lists the findings R1 to R11 on the first plan.
      - Sampler and vin legs at L = 0.3 um: 2.6 kohm at 0.54 V, 5.6 kohm
        worst for the sampler, 17.9 kohm worst for the small vin legs.
      - Conductance sweep at ss -20 C (block run); first_conversion at ss
-       for codes 128 and 165.
+       for codes 128 and 165. Met, both exact.
    * - R9
      - A synchronous en leaves bias and ladder on when the clock stops in
        the cycle where en falls, and leaves dout and drdy unknown.
      - moderate
      - en clears every flop through its reset pin and is released through
        a two-flop synchroniser.
-     - powerdown stops the clock in the cycle where en falls. The Icarus
-       reset test is not built yet (pending).
+     - powerdown stops the clock in the cycle where en falls: 44.8 nA at
+       ff. The Icarus reset test is not built yet (pending).
    * - R10
      - If dl still holds the last result while the ladder runs in cycles 4
        and 5, code 15 followed by 0 V reads 15.
      - low
      - The sequencer clears dp and dl whenever sample is high, and the DAC
        gives sample priority.
-     - convert converts code 15 followed by 0 V. The assertion in the
+     - convert converts code 15 followed by 0 V, met. The assertion in the
        sequencer bench is not built yet (pending).
    * - R11
      - CI needs about 11,500 core-seconds, and a fault on the offset row
@@ -103,7 +104,11 @@ The table below lists the findings R1 to R11 on the first plan.
      - moderate
      - Offset search after one auto-zero, TMAX set, faults aimed at short
        benches.
-     - Each bench timed once at ss; CI time recorded with the run.
+     - Each bench was timed once at ss with signoff sim (convert 502 s,
+       power 279 s, first_conversion 130 s for 8 codes on 4 cores,
+       powerdown 118 s, offset 85 s for 2 draws, ladder 65 s, resolve 48 s,
+       startup 5 s, autozero 1 s). The whole CI run took 18 minutes on
+       8 cores.
 
 2. Findings on the second reading of the plan
 =============================================
@@ -140,7 +145,7 @@ specification.
      - serious
      - NOR SR latch, which holds with both inputs low.
      - resolve requires each decision to stand at the end of the
-       following clk-high phase.
+       following clk-high phase. Met: 10.3 ns at ss.
    * - S3
      - Wiring capacitance of the drawn array can shift the 127-to-128 step
        by 0.33 LSB while a model with nominal weights still reports 0.38
@@ -156,7 +161,8 @@ specification.
      - The startup bench centres its 5 % band on a copy of the bias forced
        into the started state, and fails when the band is never reached;
        it ramps the supply with bias_en high, fast and slow.
-     - startup row (bias_startup).
+     - startup row (bias_startup). Met: 0.40 us at ss. With the start-up
+       injector removed the bench read 7.4 us at ss and failed (block run).
 
 3. Findings on the changes
 ==========================
@@ -180,7 +186,7 @@ specification alone. Its findings C1 to C4 follow.
      - moderate
      - Nine conversions of eight code centres, 146, 15, 0, 253, 0, 37, 219,
        74, 110. Only the b1/b0 swap, a 1 LSB error, passes.
-     - convert.
+     - convert. Met.
    * - C2
      - Only the first level of convert is a first conversion after
        enable from power-down.
@@ -197,11 +203,11 @@ specification alone. Its findings C1 to C4 follow.
      - The autozero bench reports the differential loop from the single
        break and a read of the hold node; a copy of the cell with both
        gates broken agreed within 0.5 deg.
-     - autozero_pm row.
+     - autozero_pm row. Met: 91 to 97 deg.
    * - C4
      - A NOR latch with both inputs low has no defined state, and an
        operating point can leave it metastable and drawing current.
      - low
      - The latch's hold stage is reset while bias_en is low, so comp is
        defined in power-down and from enable on.
-     - powerdown.
+     - powerdown. Met.

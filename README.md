@@ -41,21 +41,27 @@ The cells are hand-written ngspice subcircuits, one block a file.
 ## 2. Results
 
 The table below gives the figures of one `signoff run signoff/coeladder.toml`
-on the schematics (no layout is drawn yet). Every figure comes from the
-schematic, with the sequencer co-simulated where the bench names it.
+on a clean clone (the `.ci/run` of this revision, 18 minutes on 8 cores).
+Every figure comes from the schematic: no layout is drawn yet, so the rows
+that name the extracted core are met on the schematic only. The sequencer
+is co-simulated in convert, first_conversion, powerdown and power. The
+autozero bench loads the preamp with 21 cap_cmim units standing in for the
+array, and the offset bench leaves out the sampler, whose switch opens with
+az.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | convert_typical | 1 LSB | 0 LSB | tt | convert |
-| convert_corners | 1 LSB | FIGURE_CONVERT | tt, ss, ff | convert |
-| first_conversion | 1 LSB | FIGURE_FIRST | tt, ss, ff, 8 codes | first_conversion |
-| offset | 3 mV | FIGURE_OFFSET | tt, 30 draws | offset |
-| resolve | 400 ns | FIGURE_RESOLVE | ss | resolve |
+| convert_corners | 1 LSB | 0 LSB at every corner | tt, ss, ff | convert |
+| first_conversion | 1 LSB | 0 LSB in all 24 runs | tt, ss, ff, 8 codes | first_conversion |
+| offset | 3 mV | 1.22 mV (mean 0.02 mV, sigma 0.40 mV) | tt, 30 draws | offset |
+| resolve | 400 ns | 10.3 ns | ss | resolve |
 | ladder_settle | 250 ns | 108 ns | ss, -20 and 85 C | ladder |
-| powerdown | 300 nA | FIGURE_POWERDOWN | ff | powerdown |
-| autozero_pm | 60 deg | FIGURE_PM | tt, ss, ff | autozero |
-| bias_startup | 2 us | FIGURE_STARTUP | tt, ss, ff | startup |
-| power | 13 uW | not met yet: analog and reference FIGURE_POWER, sequencer not routed | tt | power |
+| powerdown | 300 nA | 44.8 nA, clock stopped and running | ff | powerdown |
+| autozero_pm | 60 deg | 91 to 97 deg | tt, ss, ff | autozero |
+| bias_startup | 2 us | 0.13 to 0.40 us | tt, ss, ff | startup |
+| top_plate_low, top_plate_high (project rows) | -0.1 V to vdda | -0.057 V lowest, 0.39 V or more below vdda | tt, ss, ff | convert, first_conversion |
+| power | 13 uW | not met yet: analog and reference 7.66 uW (6.22 analog, 1.44 reference), sequencer not routed | tt | power |
 
 Rows not listed have no bench yet. They stand in `signoff/pending` with
 their reasons, as does every part not built yet.
