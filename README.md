@@ -69,7 +69,7 @@ their reasons, as does every part not built yet.
 ## 3. Use
 
 Two commands set up and run everything on a fresh machine of this kind.
-The first converts nine levels back to back at typical; the second signs
+The first runs nine back-to-back conversions at typical; the second signs
 off every configuration in `signoff/` and prints the pending list.
 
     make sim
