@@ -18,13 +18,7 @@ coeladder convert: back-to-back conversions of a stepped input
 .param tstep=5.2u tedge=5n
 
 * ---- supplies and references ---------------------------------------------
-* The supplies, the reference and the input rise together from zero, so the
-* operating point is the trivial one and the circuit powers up as on chip.
-.param tramp=0.5u
-vdda    vdda   0  PWL(0 0 {tramp} {vdd})
-vddd    vddd   0  PWL(0 0 {tramp} {vdd})
-vref    vref_s 0  PWL(0 0 {tramp} {vref})
-rref    vref_s vref 100
+.include benches/supplies.spice
 
 * ---- input through 10 kohm -----------------------------------------------
 vin vin_s 0 PWL(

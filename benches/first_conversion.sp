@@ -14,13 +14,7 @@ coeladder first_conversion: first conversion after enable from power-down
 .param level={code/256*vref}
 
 * ---- supplies and references ---------------------------------------------
-* The supplies, the reference and the input rise together from zero, so the
-* operating point is the trivial one and the circuit powers up as on chip.
-.param tramp=0.5u
-vdda    vdda   0  PWL(0 0 {tramp} {vdd})
-vddd    vddd   0  PWL(0 0 {tramp} {vdd})
-vref    vref_s 0  PWL(0 0 {tramp} {vref})
-rref    vref_s vref 100
+.include benches/supplies.spice
 
 * ---- input through 10 kohm -----------------------------------------------
 vin vin_s 0 PWL(0 0 {tramp} {level} 12.2u {level} 12.205u {code < 128 ? vref : 0})

@@ -17,13 +17,7 @@ coeladder offset: comparator trip point after one auto-zero
 .param hold=0.5 span=6m slope=2e3 start=3.75u
 
 * ---- supplies and references ---------------------------------------------
-* The supplies, the reference and the input rise together from zero, so the
-* operating point is the trivial one and the circuit powers up as on chip.
-.param tramp=0.5u
-vdda    vdda   0  PWL(0 0 {tramp} {vdd})
-vddd    vddd   0  PWL(0 0 {tramp} {vdd})
-vref    vref_s 0  PWL(0 0 {tramp} {vref})
-rref    vref_s vref 100
+.include benches/supplies.spice
 
 vin vin_s 0 PWL(0 0 {tramp} {hold} 3.6u {hold} 3.65u {hold-span} {start} {hold-span} {start+2*span/slope} {hold+span})
 rin vin_s vin_bus 10k

@@ -10,13 +10,7 @@ coeladder power: analog and reference power over four conversions
 .include coeladder_analog_top.spice
 
 * ---- supplies and references ---------------------------------------------
-* The supplies, the reference and the input rise together from zero, so the
-* operating point is the trivial one and the circuit powers up as on chip.
-.param tramp=0.5u
-vdda    vdda   0  PWL(0 0 {tramp} {vdd})
-vddd    vddd   0  PWL(0 0 {tramp} {vdd})
-vref    vref_s 0  PWL(0 0 {tramp} {vref})
-rref    vref_s vref 100
+.include supplies.spice
 
 * ---- input: a slow ramp across the range ---------------------------------
 vin vin_s 0 PWL(0 0 {tramp} 0.1 85u 0.9)

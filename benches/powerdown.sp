@@ -10,13 +10,7 @@ coeladder powerdown: analog and reference current with en low
 .include benches/sequencer_fixture.spice
 
 * ---- supplies and references ---------------------------------------------
-* The supplies, the reference and the input rise together from zero, so the
-* operating point is the trivial one and the circuit powers up as on chip.
-.param tramp=0.5u
-vdda    vdda   0  PWL(0 0 {tramp} {vdd})
-vddd    vddd   0  PWL(0 0 {tramp} {vdd})
-vref    vref_s 0  PWL(0 0 {tramp} {vref})
-rref    vref_s vref 100
+.include benches/supplies.spice
 
 vin vin_s 0 PWL(0 0 {tramp} {0.5*vref})
 rin vin_s vin 10k

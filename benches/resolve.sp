@@ -16,13 +16,7 @@ coeladder resolve: 1 mV decisions after a full-scale opposite residue
 .param trip=0.498046875 step=1m
 
 * ---- supplies and references ---------------------------------------------
-* The supplies, the reference and the input rise together from zero, so the
-* operating point is the trivial one and the circuit powers up as on chip.
-.param tramp=0.5u
-vdda    vdda   0  PWL(0 0 {tramp} {vdd})
-vddd    vddd   0  PWL(0 0 {tramp} {vdd})
-vref    vref_s 0  PWL(0 0 {tramp} {vref})
-rref    vref_s vref 100
+.include benches/supplies.spice
 
 vin vin_s 0 PWL(0 0 {tramp} {trip+step} 10u {trip+step} 10.005u {trip-step})
 rin vin_s vin 10k
