@@ -214,3 +214,18 @@ Cause
 Fix
    The bench starts in auto-zero and looks for the falling edge, and reads
    -99 mV when the first strobe already shows the trip.
+
+4.4 Resolve bench sampling C0 at ground
+---------------------------------------
+
+Symptom
+   The first resolve deck held ladder_en low through auto-zero.
+
+Cause
+   With the ladder off, n5 sits at ground instead of vref/32, so C0 takes
+   no half-LSB charge and the trial level moves by half an LSB, which
+   swamps the 1 mV input.
+
+Fix
+   The deck runs the ladder from cycle 4 to cycle 6 of each case, as the
+   sequencer does.
