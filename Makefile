@@ -9,17 +9,23 @@ BENCH   ?= convert
 
 SEQUENCER_VVP := build/sim/coeladder_seq.vvp
 SEQUENCER_SRC := rtl/coeladder_seq.sv benches/cosim/coeladder_seq_cosim.sv
+SEARCH_VVP    := build/sim/offset_search.vvp
+SEARCH_SRC    := benches/cosim/offset_search.sv
 
 .PHONY: all build sim test pending clean
 
 all: build
 
 # ---- build ------------------------------------------------------------------
-build: $(SEQUENCER_VVP)
+build: $(SEQUENCER_VVP) $(SEARCH_VVP)
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(SEQUENCER_SRC)
+
+$(SEARCH_VVP): $(SEARCH_SRC)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(SEARCH_SRC)
 
 # ---- one bench at one corner ------------------------------------------------
 sim: build

@@ -3,28 +3,27 @@ ladder tap settling on dac_core
 * ladder.sp  ladder tap settling through one conversion
 * ============================================================================
 
+.include cells/dac_drive.spice
 .include cells/dac_core.spice
 
 .option method=gear reltol=1e-4
 
 * ---- supplies and reference ------------------------------------------------------
-vdd   vdda 0     {vdd}
-vrs   vref_src 0 {vref}
-rref  vref_src vref 100
+.include benches/supplies.spice
 
 * ---- input and top-plate load ------------------------------------------------------
 * vin sits at code 139, so the top plate stays near its start in every trial.
-vin   vin_src 0  0.5449
+vin   vin_src 0  PWL(0 0 {tramp} 0.5449)
 rin   vin_src vin_bus 10k
 xcpre top 0 cparasitic c=20f
-vaz   az_level 0 0.36
+vaz   az_level 0 PWL(0 0 {tramp} 0.36)
 rhold az_level top 100G
 
 * ---- sequence ----------------------------------------------------------------------
 * One conversion of code 139 (1000 1011). Keeping b3 loads n1 through the later
 * trials, the heaviest case, and dropping b2 adds the unload edge at cycle 12.
 .param tr=0.1n
-vsample s_src 0 pwl(0 {vdd} 6u {vdd} {6u+tr} 0)
+vsample s_src 0 pwl(0 0 {tramp} {vdd} 6u {vdd} {6u+tr} 0)
 vlad    l_src 0 pwl(0 0 4u 0 {4u+tr} {vdd} 6u {vdd} {6u+tr} 0 9u 0 {9u+tr} {vdd} 14u {vdd} {14u+tr} 0)
 vdp3    p3_src 0 pwl(0 0 6u 0 {6u+tr} {vdd})
 vdp2    p2_src 0 pwl(0 0 7u 0 {7u+tr} {vdd} 8u {vdd} {8u+tr} 0)
@@ -35,19 +34,30 @@ vdl2    l2_src 0 pwl(0 0 11u 0 {11u+tr} {vdd} 12u {vdd} {12u+tr} 0)
 vdl1    l1_src 0 pwl(0 0 12u 0 {12u+tr} {vdd})
 vdl0    l0_src 0 pwl(0 0 13u 0 {13u+tr} {vdd})
 
-xbs  sample    s_src  vdda 0 sg13g2_buf_1
-xbl  ladder_en l_src  vdda 0 sg13g2_buf_1
-xbp3 dp3       p3_src vdda 0 sg13g2_buf_1
-xbp2 dp2       p2_src vdda 0 sg13g2_buf_1
-xbp1 dp1       p1_src vdda 0 sg13g2_buf_1
-xbp0 dp0       p0_src vdda 0 sg13g2_buf_1
-xbl3 dl3       l3_src vdda 0 sg13g2_buf_1
-xbl2 dl2       l2_src vdda 0 sg13g2_buf_1
-xbl1 dl1       l1_src vdda 0 sg13g2_buf_1
-xbl0 dl0       l0_src vdda 0 sg13g2_buf_1
+xbs  sample    s_src  vddd 0 sg13g2_buf_1
+xbl  ladder_en l_src  vddd 0 sg13g2_buf_1
+xbp3 dp3       p3_src vddd 0 sg13g2_buf_1
+xbp2 dp2       p2_src vddd 0 sg13g2_buf_1
+xbp1 dp1       p1_src vddd 0 sg13g2_buf_1
+xbp0 dp0       p0_src vddd 0 sg13g2_buf_1
+xbl3 dl3       l3_src vddd 0 sg13g2_buf_1
+xbl2 dl2       l2_src vddd 0 sg13g2_buf_1
+xbl1 dl1       l1_src vddd 0 sg13g2_buf_1
+xbl0 dl0       l0_src vddd 0 sg13g2_buf_1
 
 * ---- device under test ---------------------------------------------------------------
-xdut top vin_bus vref sample ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0 vdda 0 dac_core
+xdrive sample ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
++       b7_vin_on b7_vin_off b7_ref_off b7_gnd_on b6_vin_on b6_vin_off b6_ref_off b6_gnd_on
++       b5_vin_on b5_vin_off b5_ref_off b5_gnd_on b4_vin_on b4_vin_off b4_ref_off b4_gnd_on
++       term_vin_on term_vin_off term_gnd_on b3_tap_on b3_gnd_on b2_tap_on b2_gnd_on
++       b1_tap_on b1_gnd_on b0_tap_on b0_gnd_on half_tap_on half_gnd_on ladder_gate
++       vdda 0 dac_drive
+xdut   top vin_bus vref
++       b7_vin_on b7_vin_off b7_ref_off b7_gnd_on b6_vin_on b6_vin_off b6_ref_off b6_gnd_on
++       b5_vin_on b5_vin_off b5_ref_off b5_gnd_on b4_vin_on b4_vin_off b4_ref_off b4_gnd_on
++       term_vin_on term_vin_off term_gnd_on b3_tap_on b3_gnd_on b2_tap_on b2_gnd_on
++       b1_tap_on b1_gnd_on b0_tap_on b0_gnd_on half_tap_on half_gnd_on ladder_gate
++       vdda 0 dac_core
 
 .save v(vref) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5)
 

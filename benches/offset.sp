@@ -2,66 +2,73 @@ coeladder offset: comparator trip point after one auto-zero
 * ============================================================================
 * offset.sp  converter-referred offset after auto-zero
 * ============================================================================
-* The DAC, preamp and latch are used without the sampler, whose switch
-* opens with az; vin drives the vin bus through 10 kohm so the input can
-* move after az opens. With sample held high and the ladder off, the ideal
-* trip is the level held during auto-zero. After az opens at 3.5 us the
-* input ramps 2 mV/us from -6 mV to +6 mV while the latch strobes every
-* 100 ns, so one transient finds the trip within 0.2 mV. The clock only
-* starts with the ramp; the latch is held in reset while az is high.
+* dac_core, preamp and latch as in the converter, with every switch gate
+* tied in the sample state: the sixteen sampling units on the vin bus, the
+* ladder units on ground and C0 on n5. The drive logic and the sampler
+* stay out, since nothing switches. vin drives the vin bus through
+* 10 kohm, so after az opens at 3.5 us the ideal trip is the level held
+* during auto-zero. A ten-step binary search then moves the input by
+* 8 mV, 4 mV and so on, one step for each strobe, and the trip is known
+* to 16 uV after 2 us.
 
 .include cells/dac_core.spice
 .include cells/preamp.spice
 .include cells/latch.spice
 
-.param hold=0.5 span=6m slope=2e3 start=3.75u
+.param hold=0.5 span=8m start=3.75u period=200n
+.param lsb={2*span/1024}
 
 * ---- supplies and references ---------------------------------------------
 .include benches/supplies.spice
 
-vin vin_s 0 PWL(0 0 {tramp} {hold} 3.6u {hold} 3.65u {hold-span} {start} {hold-span} {start+2*span/slope} {hold+span})
-rin vin_s vin_bus 10k
+* ---- search --------------------------------------------------------------
+* The latch strobes on each clk fall; the search takes comp on the next
+* rise and sets the next trial, which has 100 ns to settle.
+vclk      clk_s       0 PULSE(0 {vdd} {start-period/2} 2n 2n {period/2-2n} {period})
+xclk      clk         clk_s       vddd 0 sg13g2_buf_2
+xrx       comp_rx     comp        vddd 0 sg13g2_buf_1
 
-* ---- clock and phases ----------------------------------------------------
-vclk      clk_s       0 PULSE(0 {vdd} {start+0.2n} 2n 2n 48n 100n)
+ain    [clk comp_rx] [clk_d comp_d] to_logic
+asrch  [clk_d comp_d] [w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] search
+aword  [w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] [a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] to_analog
+.model to_logic  adc_bridge  in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-11 fall_delay=1e-11
+.model search    d_cosim     simulation="ivlng" sim_args=["$ROOT/build/sim/offset_search.vvp"] delay=1e-11
+.model to_analog dac_bridge  out_low=0 out_high=1 t_rise=1e-9 t_fall=1e-9
+
+bsearch trial 0 V = {hold-span} + {lsb}*(512*v(a9) + 256*v(a8) + 128*v(a7) + 64*v(a6) + 32*v(a5)
++                                       + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0))
+vin vin_s 0 PWL(0 0 {tramp} {hold} 3.6u {hold})
+bin vin_t 0 V = v(vin_s) + (time > 3.6u ? v(trial) - hold : 0)
+rin vin_t vin_bus 10k
+
+* ---- phases --------------------------------------------------------------
 vbias_en  bias_en_s   0 PWL(0 0 1u 0 1.002u {vdd})
 vaz       az_s        0 PWL(0 {vdd} 3.5u {vdd} 3.502u 0)
+xbias_en  bias_en     bias_en_s   vddd 0 sg13g2_buf_1
+xaz       az          az_s        vddd 0 sg13g2_buf_2
 
-xclk       clk       clk_s       vddd 0 sg13g2_buf_2
-xbias_en   bias_en   bias_en_s   vddd 0 sg13g2_buf_1
-xaz        az        az_s        vddd 0 sg13g2_buf_2
-xsample    sample    vddd        vddd 0 sg13g2_buf_2
-xladder_en ladder_en 0           vddd 0 sg13g2_buf_1
-xdp3       dp3       0           vddd 0 sg13g2_buf_1
-xdp2       dp2       0           vddd 0 sg13g2_buf_1
-xdp1       dp1       0           vddd 0 sg13g2_buf_1
-xdp0       dp0       0           vddd 0 sg13g2_buf_1
-xdl3       dl3       0           vddd 0 sg13g2_buf_1
-xdl2       dl2       0           vddd 0 sg13g2_buf_1
-xdl1       dl1       0           vddd 0 sg13g2_buf_1
-xdl0       dl0       0           vddd 0 sg13g2_buf_1
-
-* ---- comparator path as in the converter ---------------------------------
-xdac     top vin_bus vref sample ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0 vdda 0  dac_core
+* ---- comparator path, switch gates in the sample state -------------------
+xdac     top vin_bus vref
++        vdda 0 vdda 0  vdda 0 vdda 0  vdda 0 vdda 0  vdda 0 vdda 0
++        vdda 0 0
++        0 vdda  0 vdda  0 vdda  0 vdda
++        vdda 0  vdda
++        vdda 0  dac_core
 xpreamp  top top op on az bias_en vdda 0                                      preamp
 xlatch   op on comp clk az bias_en vdda 0                                     latch
 xw_top   top  0 cparasitic c=15f
 xw_op    op   0 cparasitic c=4f
 xw_on    on   0 cparasitic c=4f
-xrx      comp_rx comp vddd 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4
-.save v(comp)
-.tran 1n {start+2*span/slope+0.2u} 0 5n
+.save v(trial) v(comp)
+.tran 1n {start+10*period+50n} 0 5n
 
 * ---- trip ----------------------------------------------------------------
-* Below the held level the comparator keeps the bit (comp 1). The first
-* strobe after the ramp starts must read 1; a comp of 0 there means the
-* offset lies below -6 mV, and the figure reads -99 mV. The strobes fall
-* at start + 50 ns + k 100 ns.
-.meas tran first find v(comp) at={start+95n}
-.meas tran t_trip when v(comp)='0.5*vdd' fall=1 td={start+95n}
-.meas tran t_strobe param='start + 50n + 100n*floor((t_trip-start-50n)/100n)'
-.meas tran vos_mv param='first > 0.5*vdd ? 1e3*(slope*(t_strobe-start)-span) : -99'
+* After the tenth decision the trip lies within the last trial's step. A
+* search that never kept or never dropped a bit ran into the end of its
+* range, and the figure reads 99 mV with the sign of that end.
+.meas tran final find v(trial) at={start+10*period+40n}
+.meas tran vos_mv param='abs(final - hold + span) < 0.5*lsb ? -99 : (abs(final - hold - span + lsb) < 0.5*lsb ? 99 : 1e3*(final + 0.5*lsb - hold))'
 
 .end

@@ -3,6 +3,7 @@
 * ============================================================================
 
 .include sampler.spice
+.include dac_drive.spice
 .include dac_core.spice
 .include preamp.spice
 .include latch.spice
@@ -12,8 +13,18 @@
 
 * ---- blocks --------------------------------------------------------------
 xsampler vin vin_bus sample az vdda vssa                          sampler
-xdac     top vin_bus vref sample ladder_en dp3 dp2 dp1 dp0
-+        dl3 dl2 dl1 dl0 vdda vssa                                dac_core
+xdrive   sample ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
++        b7_vin_on b7_vin_off b7_ref_off b7_gnd_on b6_vin_on b6_vin_off b6_ref_off b6_gnd_on
++        b5_vin_on b5_vin_off b5_ref_off b5_gnd_on b4_vin_on b4_vin_off b4_ref_off b4_gnd_on
++        term_vin_on term_vin_off term_gnd_on b3_tap_on b3_gnd_on b2_tap_on b2_gnd_on
++        b1_tap_on b1_gnd_on b0_tap_on b0_gnd_on half_tap_on half_gnd_on ladder_gate
++        vdda vssa                                                dac_drive
+xdac     top vin_bus vref
++        b7_vin_on b7_vin_off b7_ref_off b7_gnd_on b6_vin_on b6_vin_off b6_ref_off b6_gnd_on
++        b5_vin_on b5_vin_off b5_ref_off b5_gnd_on b4_vin_on b4_vin_off b4_ref_off b4_gnd_on
++        term_vin_on term_vin_off term_gnd_on b3_tap_on b3_gnd_on b2_tap_on b2_gnd_on
++        b1_tap_on b1_gnd_on b0_tap_on b0_gnd_on half_tap_on half_gnd_on ladder_gate
++        vdda vssa                                                dac_core
 xpreamp  top top op on az bias_en vdda vssa                       preamp
 xlatch   op on comp clk az bias_en vdda vssa                      latch
 
@@ -40,5 +51,38 @@ xw_dl3       dl3       vssa  cparasitic c=6f
 xw_dl2       dl2       vssa  cparasitic c=6f
 xw_dl1       dl1       vssa  cparasitic c=6f
 xw_dl0       dl0       vssa  cparasitic c=6f
+
+* ---- switch gate lines ---------------------------------------------------
+* dac_drive sits along the core's switch row, 20 to 40 um from each gate.
+xw_b7_vin_on     b7_vin_on     vssa  cparasitic c=4f
+xw_b7_vin_off    b7_vin_off    vssa  cparasitic c=4f
+xw_b7_ref_off    b7_ref_off    vssa  cparasitic c=4f
+xw_b7_gnd_on     b7_gnd_on     vssa  cparasitic c=4f
+xw_b6_vin_on     b6_vin_on     vssa  cparasitic c=4f
+xw_b6_vin_off    b6_vin_off    vssa  cparasitic c=4f
+xw_b6_ref_off    b6_ref_off    vssa  cparasitic c=4f
+xw_b6_gnd_on     b6_gnd_on     vssa  cparasitic c=4f
+xw_b5_vin_on     b5_vin_on     vssa  cparasitic c=4f
+xw_b5_vin_off    b5_vin_off    vssa  cparasitic c=4f
+xw_b5_ref_off    b5_ref_off    vssa  cparasitic c=4f
+xw_b5_gnd_on     b5_gnd_on     vssa  cparasitic c=4f
+xw_b4_vin_on     b4_vin_on     vssa  cparasitic c=4f
+xw_b4_vin_off    b4_vin_off    vssa  cparasitic c=4f
+xw_b4_ref_off    b4_ref_off    vssa  cparasitic c=4f
+xw_b4_gnd_on     b4_gnd_on     vssa  cparasitic c=4f
+xw_term_vin_on   term_vin_on   vssa  cparasitic c=4f
+xw_term_vin_off  term_vin_off  vssa  cparasitic c=4f
+xw_term_gnd_on   term_gnd_on   vssa  cparasitic c=4f
+xw_b3_tap_on     b3_tap_on     vssa  cparasitic c=4f
+xw_b3_gnd_on     b3_gnd_on     vssa  cparasitic c=4f
+xw_b2_tap_on     b2_tap_on     vssa  cparasitic c=4f
+xw_b2_gnd_on     b2_gnd_on     vssa  cparasitic c=4f
+xw_b1_tap_on     b1_tap_on     vssa  cparasitic c=4f
+xw_b1_gnd_on     b1_gnd_on     vssa  cparasitic c=4f
+xw_b0_tap_on     b0_tap_on     vssa  cparasitic c=4f
+xw_b0_gnd_on     b0_gnd_on     vssa  cparasitic c=4f
+xw_half_tap_on   half_tap_on   vssa  cparasitic c=4f
+xw_half_gnd_on   half_gnd_on   vssa  cparasitic c=4f
+xw_ladder_gate   ladder_gate   vssa  cparasitic c=4f
 
 .ends coeladder_analog

@@ -2,11 +2,9 @@
 * ladder.spice  gated rhigh R-2R ladder for the lower nibble
 * ============================================================================
 
-.subckt ladder vref ladder_en n1 n2 n3 n4 n5 vdda vssa
+.subckt ladder vref gate n1 n2 n3 n4 n5 vdda vssa
 
 * ---- gate switch -------------------------------------------------------------
-xdrvp  gate ladder_en vdda vdda sg13_lv_pmos w=0.3u l=0.5u    $ long channel for low leakage
-xdrvn  gate ladder_en vssa vssa sg13_lv_nmos w=0.3u l=0.13u   $ shortest L leaks least in this kit
 xgate  n0   gate      vref vdda sg13_lv_pmos w=10u  l=0.13u   $ 240 ohm at ff, 0.11 % of 2 R_u
 
 * ---- series units --------------------------------------------------------------
