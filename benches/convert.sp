@@ -10,7 +10,6 @@ coeladder convert: back-to-back conversions of a stepped input
 * Conversion k starts at 5 us + 16 us k; dout is read at cycle 14 + 500 ns.
 
 .include cells/coeladder_analog.spice
-.include benches/sequencer_fixture.spice
 
 * ---- levels (codes) ------------------------------------------------------
 .param code0=146 code1=15  code2=0   code3=253 code4=0
@@ -19,6 +18,9 @@ coeladder convert: back-to-back conversions of a stepped input
 
 * ---- supplies and references ---------------------------------------------
 .include benches/supplies.spice
+
+* ---- sequencer, converter and output word -------------------------------
+.include benches/converter.spice
 
 * ---- input through 10 kohm -----------------------------------------------
 vin vin_s 0 PWL(
@@ -35,22 +37,10 @@ rin vin_s vin 10k
 
 * ---- clock and enable ----------------------------------------------------
 vclk clk_s 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
-xclk clk clk_s vddd 0 sg13g2_buf_2
 ven  en_s  0 PWL(0 0 2.3u 0 2.302u {vdd})
-xen  en en_s vddd 0 sg13g2_buf_1
-
-* ---- converter -----------------------------------------------------------
-xseq clk en comp sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
-+    dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vddd 0  sequencer_fixture
-xadc vin vref clk sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
-+    comp vdda 0  coeladder_analog
-
-* ---- output word ---------------------------------------------------------
-bcode word 0 V = 128*u(v(dout7)-0.5*vdd) + 64*u(v(dout6)-0.5*vdd) + 32*u(v(dout5)-0.5*vdd)
-+              + 16*u(v(dout4)-0.5*vdd) +  8*u(v(dout3)-0.5*vdd) +  4*u(v(dout2)-0.5*vdd)
-+              +  2*u(v(dout1)-0.5*vdd) +      u(v(dout0)-0.5*vdd)
 
 .option method=gear reltol=1e-4
+.save v(word) v(xadc.top)
 .tran 5n 148u 0 20n
 
 * ---- codes ---------------------------------------------------------------

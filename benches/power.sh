@@ -14,7 +14,7 @@ ln -sf "$root/build/sim/coeladder_seq.vvp" "$run/coeladder_seq.vvp"
 sed 's|\$ROOT/build/sim/coeladder_seq.vvp|./coeladder_seq.vvp|' \
     "$root/benches/sequencer_fixture.spice" > "$run/sequencer_fixture.spice"
 grep -v -i '^\.include' "$root/cells/coeladder_analog.spice" > "$run/coeladder_analog_top.spice"
-cp "$root/benches/supplies.spice" "$run/supplies.spice"
+cp "$root/benches/supplies.spice" "$root/benches/converter.spice" "$run/"
 
 {
     sed -n 1p "$root/benches/power.sp"

@@ -6,11 +6,13 @@ coeladder power: analog and reference power over four conversions
 * this text. Conversions 1 to 4 (21 us to 85 us) are averaged, so the
 * enable and the bias start-up are left out.
 
-.include sequencer_fixture.spice
 .include coeladder_analog_top.spice
 
 * ---- supplies and references ---------------------------------------------
 .include supplies.spice
+
+* ---- sequencer, converter and output word -------------------------------
+.include converter.spice
 
 * ---- input: a slow ramp across the range ---------------------------------
 vin vin_s 0 PWL(0 0 {tramp} 0.1 85u 0.9)
@@ -18,15 +20,7 @@ rin vin_s vin 10k
 
 * ---- clock and enable ----------------------------------------------------
 vclk clk_s 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
-xclk clk clk_s vddd 0 sg13g2_buf_2
 ven  en_s  0 PWL(0 0 2.3u 0 2.302u {vdd})
-xen  en en_s vddd 0 sg13g2_buf_1
-
-* ---- converter -----------------------------------------------------------
-xseq clk en comp sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
-+    dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vddd 0  sequencer_fixture
-xadc vin vref clk sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
-+    comp vdda 0  coeladder_analog
 
 .option method=gear reltol=1e-4
 .save i(vdda) i(vref)

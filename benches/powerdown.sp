@@ -7,10 +7,12 @@ coeladder powerdown: analog and reference current with en low
 * taken over the last 10 us of 20 us with en low.
 
 .include cells/coeladder_analog.spice
-.include benches/sequencer_fixture.spice
 
 * ---- supplies and references ---------------------------------------------
 .include benches/supplies.spice
+
+* ---- sequencer, converter and output word -------------------------------
+.include benches/converter.spice
 
 vin vin_s 0 PWL(0 0 {tramp} {0.5*vref})
 rin vin_s vin 10k
@@ -19,20 +21,13 @@ rin vin_s vin 10k
 vclk   clk_free 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
 vgate  clk_gate 0 PWL(0 1 14.7u 1 14.71u 0 34.7u 0 34.71u 1)
 bclk   clk_s    0 V = v(clk_free)*v(clk_gate)
-xclk   clk clk_s vddd 0 sg13g2_buf_2
 
 * ---- enable --------------------------------------------------------------
 ven en_s 0 PWL(0 0 2.3u 0 2.302u {vdd} 14.3u {vdd} 14.302u 0
 +              35.3u 0 35.302u {vdd} 47.3u {vdd} 47.302u 0)
-xen en en_s vddd 0 sg13g2_buf_1
-
-* ---- converter -----------------------------------------------------------
-xseq clk en comp sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
-+    dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vddd 0  sequencer_fixture
-xadc vin vref clk sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
-+    comp vdda 0  coeladder_analog
 
 .option method=gear reltol=1e-4
+.save i(vdda) i(vref)
 .tran 5n 67.5u 0 50n
 
 * ---- clock stopped -------------------------------------------------------
