@@ -12,7 +12,11 @@ SEQUENCER_SRC := rtl/coeladder_seq.sv benches/cosim/coeladder_seq_cosim.sv
 SEARCH_VVP    := build/sim/offset_search.vvp
 SEARCH_SRC    := benches/cosim/offset_search.sv
 
-.PHONY: all build sim test pending clean
+PYTHON_EXE    ?= python3
+RULE_GDS      := build/gds/dac_core.gds
+RULE_TOP      ?= dac_core
+
+.PHONY: all build sim test pending rules rules-test clean
 
 all: build
 
@@ -43,6 +47,17 @@ test: build
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# ---- own rule scripts (LU.b, wide-line space) -------------------------------
+rules: build
+	@test -f $(RULE_GDS) || { echo "rules: $(RULE_GDS) is missing"; exit 1; }
+	@status=0; \
+	$(PYTHON_EXE) layout/rule_latchup.py $(RULE_GDS) $(RULE_TOP) || status=1; \
+	$(PYTHON_EXE) layout/rule_wide_space.py $(RULE_GDS) $(RULE_TOP) || status=1; \
+	exit $$status
+
+rules-test:
+	$(PYTHON_EXE) tests/test_layout_rules.py
 
 clean:
 	rm -rf build

@@ -77,6 +77,15 @@ off every configuration in `signoff/` and prints the pending list.
 
 `make sim BENCH=resolve CORNER=ss` runs one bench at one corner.
 
+`make rules` measures two of the kit's layout rules on
+`build/gds/dac_core.gds` with the project's own scripts in `layout/`, as a
+second reading beside the sign-off DRC. They are LU.b (every part of N+
+active in PWell within 20 um of a substrate tie) and the wide-line spacing
+rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. Each script prints its figures as
+`name = number` and exits with 1 on a violation and 2 when the layout can't
+be checked. `make rules-test` runs both on the cases drawn by
+`tests/cases/rule_cases.py`.
+
 The project needs `signoff`, the sign-off command installed on this
 machine, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit under
 `$PDK_ROOT`. `signoff run` ends with one verdict line, and only
