@@ -29,7 +29,6 @@ USAGE = "usage: rule_latchup.py GDS [TOPCELL]"
 
 def disk(radius):
     # Inscribed polygon, so the check errs on the strict side (under 2 nm at 20 um).
-    # The kit's deck grows ties as octagons, which reach up to 8 % further.
     points = set()
     for k in range(DISK_VERTICES):
         angle = 2.0 * math.pi * k / DISK_VERTICES
@@ -124,9 +123,8 @@ def check(layout, cell):
     ties     = ((activ & psd) - well_or_blk).merged()
 
     # ---- LU.b ---------------------------------------------------------------
-    # Every part of an N+ shape is held to the limit. The kit's deck flags only
-    # N+ shapes that lie wholly beyond it, so a long N+ strip can pass there
-    # and fail here.
+    # Every part of an N+ shape is held to the limit, so a long N+ strip
+    # with a tie at one end only is caught.
     limit = gds_input.to_dbu(layout, LU_B_UM)
     grower = Ties(ties)
     if ties.is_empty():

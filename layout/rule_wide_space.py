@@ -50,7 +50,6 @@ def wide_lines(layout, metal, rule, cell):
 def space_pairs(layout, metal, wide, rule):
     # Unshielded, because every wide edge lies on a metal edge, and with
     # shielding those coincident edges hide two wide lines from each other.
-    # The kit's deck keeps the default shielding and so misses that case.
     return metal.separation_check(
         wide,
         gds_input.to_dbu(layout, rule.space_um),
