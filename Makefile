@@ -6,6 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 BENCH   ?= convert
+JOBS    ?= 4
 
 SEQUENCER_VVP := build/sim/coeladder_seq.vvp
 SEQUENCER_SRC := rtl/coeladder_seq.sv benches/cosim/coeladder_seq_cosim.sv
@@ -16,7 +17,7 @@ PYTHON_EXE    ?= python3
 RULE_GDS      := build/gds/dac_core.gds
 RULE_TOP      ?= dac_core
 
-.PHONY: all build sim test pending rules rules-test clean
+.PHONY: all build sim test pending rules rules-test offset-draws clean
 
 all: build
 
@@ -38,6 +39,8 @@ sim: build
 # ---- sign-off of every configuration ----------------------------------------
 test: build
 	@status=0; \
+	$(MAKE) --no-print-directory rules-test || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -58,6 +61,12 @@ rules: build
 
 rules-test:
 	$(PYTHON_EXE) tests/test_layout_rules.py
+
+# ---- longer runs outside CI -------------------------------------------------
+# 200 mismatch draws of the offset at typical, against the row's 30.
+offset-draws: build
+	signoff sim signoff/coeladder.toml offset --corner tt --samples 200 -j $(JOBS) \
+	    --out build/offset_draws
 
 clean:
 	rm -rf build
