@@ -79,25 +79,4 @@ xc1  top bottom1 cap_cmim w=7u l=7u
 xc0  top bottom0 cap_cmim w=7u l=7u
 xch  top bottomh cap_cmim w=7u l=7u
 
-* ---- wire estimates -------------------------------------------------------------
-* Schematic only: the drawn cell's extraction takes their place.
-xwtop  top     vssa cparasitic c=15f   $ top plate across the array only
-xwvin  vin_bus vssa cparasitic c=10f   $ bus along the vin switches
-xwref  vref    vssa cparasitic c=10f   $ vref switches and the ladder gate
-xwb7   bottom7 vssa cparasitic c=8f
-xwb6   bottom6 vssa cparasitic c=5f
-xwb5   bottom5 vssa cparasitic c=4f
-xwb4   bottom4 vssa cparasitic c=3f
-xwbt   bottomt vssa cparasitic c=3f
-xwb3   bottom3 vssa cparasitic c=3f
-xwb2   bottom2 vssa cparasitic c=3f
-xwb1   bottom1 vssa cparasitic c=3f
-xwb0   bottom0 vssa cparasitic c=3f
-xwbh   bottomh vssa cparasitic c=3f
-xwn1   n1 vssa cparasitic c=8f   $ taps from the ladder beside the array to their switches
-xwn2   n2 vssa cparasitic c=8f
-xwn3   n3 vssa cparasitic c=8f
-xwn4   n4 vssa cparasitic c=8f
-xwn5   n5 vssa cparasitic c=8f
-
 .ends dac_core
