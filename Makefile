@@ -12,17 +12,18 @@ SEQUENCER_VVP := build/sim/coeladder_seq.vvp
 SEQUENCER_SRC := rtl/coeladder_seq.sv benches/cosim/coeladder_seq_cosim.sv
 SEARCH_VVP    := build/sim/offset_search.vvp
 SEARCH_SRC    := benches/cosim/offset_search.sv
-
+DAC_CORE_GDS  := build/gds/dac_core.gds
+DAC_CORE_PNG  := doc/img/dac_core.png
+KLAYOUT       := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYTHON_EXE    ?= python3
-RULE_GDS      := build/gds/dac_core.gds
 RULE_TOP      ?= dac_core
 
-.PHONY: all build sim test pending rules rules-test offset-draws clean
+.PHONY: all build pictures sim test pending rules rules-test offset-draws clean
 
 all: build
 
 # ---- build ------------------------------------------------------------------
-build: $(SEQUENCER_VVP) $(SEARCH_VVP)
+build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(DAC_CORE_GDS)
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC)
 	@mkdir -p $(dir $@)
@@ -31,6 +32,17 @@ $(SEQUENCER_VVP): $(SEQUENCER_SRC)
 $(SEARCH_VVP): $(SEARCH_SRC)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(SEARCH_SRC)
+
+$(DAC_CORE_GDS): layout/dac_core.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/dac_core.py
+
+# ---- pictures for the docs --------------------------------------------------
+pictures: $(DAC_CORE_PNG)
+
+$(DAC_CORE_PNG): layout/dac_core_png.py $(DAC_CORE_GDS)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/dac_core_png.py
 
 # ---- one bench at one corner ------------------------------------------------
 sim: build
@@ -53,10 +65,10 @@ pending:
 
 # ---- own rule scripts (LU.b, wide-line space) -------------------------------
 rules: build
-	@test -f $(RULE_GDS) || { echo "rules: $(RULE_GDS) is missing"; exit 1; }
+	@test -f $(DAC_CORE_GDS) || { echo "rules: $(DAC_CORE_GDS) is missing"; exit 1; }
 	@status=0; \
-	$(PYTHON_EXE) layout/rule_latchup.py $(RULE_GDS) $(RULE_TOP) || status=1; \
-	$(PYTHON_EXE) layout/rule_wide_space.py $(RULE_GDS) $(RULE_TOP) || status=1; \
+	$(PYTHON_EXE) layout/rule_latchup.py $(DAC_CORE_GDS) $(RULE_TOP) || status=1; \
+	$(PYTHON_EXE) layout/rule_wide_space.py $(DAC_CORE_GDS) $(RULE_TOP) || status=1; \
 	exit $$status
 
 rules-test:

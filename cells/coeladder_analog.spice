@@ -29,8 +29,8 @@ xpreamp  top top op on az bias_en vdda vssa                       preamp
 xlatch   op on comp clk az bias_en vdda vssa                      latch
 
 * ---- estimated wire loads ------------------------------------------------
-* Until the core is drawn. The wiring inside the array is estimated in
-* dac_core itself; these are the runs between the blocks.
+* Runs between the blocks, which are placed but not drawn. The drawn core's
+* own wiring comes with its extracted netlist.
 xw_top       top       vssa  cparasitic c=15f    $ array edge to preamp gate, 80 um
 xw_vin_bus   vin_bus   vssa  cparasitic c=15f    $ sampler to the array edge, 80 um
 xw_vin       vin       vssa  cparasitic c=10f    $ pad side of the sampler
