@@ -229,3 +229,81 @@ Cause
 Fix
    The deck runs the ladder from cycle 4 to cycle 6 of each case, as the
    sequencer does.
+
+4.5 Offset search taking a bit before its first strobe
+------------------------------------------------------
+
+Symptom
+   The first binary-search offset deck kept the top bit on an edge ahead
+   of the first strobe, and its first trial sat at the bottom of the range
+   instead of the held level.
+
+Cause
+   The bridge's first value reads as a clock edge in Icarus, and d_cosim
+   passes only changes of an output to the simulator, so a start value set
+   at time zero never reached the input source.
+
+Fix
+   The search arms on its first whole clock period and sets the start word
+   1 ns after time zero.
+
+4.6 Weight bench signs disagreeing
+----------------------------------
+
+Symptom
+   The first weight run gave up and down weights 0.76 % apart for C0 and
+   0.24 % apart for b4 at tt (schematic), against an expected few 0.01 %.
+
+Cause
+   The floating top plate drifts by a few uV/us from gate leakage once az
+   opens, which adds to one sign's step and takes from the other's.
+
+Fix
+   Each sign's step is taken less half the drift between the two base
+   states, which leaves 0.02 % on the schematic.
+
+5. Drawn DAC core
+=================
+
+5.1 Wire estimates refused by LVS
+---------------------------------
+
+Symptom
+   LVS of the drawn core stopped on the schematic's ideal elements
+   (the cparasitic wire estimates of dac_core).
+
+Cause
+   A drawn cell's schematic must hold only devices that the layout
+   contains.
+
+Fix
+   The estimates were taken out of cells/dac_core.spice. Every converter
+   bench now runs on the extracted core, which carries the real wiring.
+
+5.2 Ladder row judged on the schematic
+--------------------------------------
+
+Symptom
+   In signoff/dac_core.toml, with dac_drive listed as a cell without a
+   layout, the ladder row was judged on the schematic.
+
+Cause
+   A row whose bench holds a listed cell with no layout counts as a
+   schematic result.
+
+Fix
+   dac_drive is not listed there. The ladder deck includes its schematic
+   as the gate drivers of the core under test.
+
+5.3 Slow tie growth in the own LU.b script
+------------------------------------------
+
+Symptom
+   The LU.b script took 26 s on one IO pad cell of the kit.
+
+Cause
+   Growing guard-ring ties with holes by a disk is slow in klayout.db.
+
+Fix
+   The ties are cut into convex pieces and each is summed with a convex
+   disk, which takes 0.7 s with the same result.

@@ -211,3 +211,117 @@ specification alone. Its findings C1 to C4 follow.
      - The latch's hold stage is reset while bias_en is low, so comp is
        defined in power-down and from enable on.
      - powerdown. Met.
+
+4. Findings on the second revision of the plan
+==============================================
+
+The second revision split the switch drivers out of the drawn core and
+planned the layout, the model, the sequencer's flow and CI's time. A
+fresh reader with the specification and that revision found V1 to V6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - V1
+     - Weights taken from each group's full trial step see top-plate
+       swings from 23 mV to 0.36 V, over which the preamp's input
+       capacitance changes by about 50 fF, so C_T differs by up to 3 %
+       between groups and the model would show about 1.4 LSB of false DNL
+       at code 127.
+     - serious
+     - Weights are measured about balance: auto-zero in each group's own
+       configuration, then a small step of the group's feed in both signs,
+       averaged, less the drift between the base states.
+     - weights bench on the extracted core, rows weights_sign and
+       weights_sum. Status in section 6.
+   * - V2
+     - The plan's allowances sum to about 15,000 core-seconds before the
+       model, the fault reruns and the flow.
+     - moderate
+     - A budget of 12,000 core-seconds under CI load, every bench and
+       fault rerun included; the offset draw without the drive logic;
+       first_conversion enabling right after the supply ramp.
+     - The CI run of section 6, bench by bench.
+   * - V3
+     - Measurement tests without a known answer pass an SNDR routine that
+       halves the noise power and a DNL divided by 2.
+     - moderate
+     - Known-answer tests (ideal coherent sine 49.9 dB within 0.2 dB, one
+       code widened by 0.5 LSB).
+     - Not built yet: the measurement code comes with the model
+       (pending model_measurements, which names these tests).
+   * - V4
+     - After the split the taps are no ports, so a bench that probes them
+       fails on the extracted core.
+     - moderate
+     - Every probed net (n1 to n5 and the ten bottom-plate nets) is
+       labelled on metal in dac_core's top cell.
+     - ladder and weights probe n1 to n5 on the extracted core. Met.
+   * - V5
+     - A wide-line script that checks the 0.6 um case only on Metal2 to 5
+       passes a 12 um Metal1 strap 0.4 um from its neighbour.
+     - low
+     - The own script checks the 0.6 um case on Metal1 to Metal5.
+     - tests/test_layout_rules.py draws that Metal1 strap and the same on
+       Metal2, at 0.4 um (caught) and 0.6 um (clean). Met.
+   * - V6
+     - A reset test with comp unknown throughout either never exercises
+       the release or fails a correct sequencer.
+     - low
+     - comp is unknown only while en is low, then driven by the model.
+     - Not built yet (pending sequencer_reset, which names this rule).
+
+5. Findings on the first circuit
+================================
+
+The landed first circuit was read cell by cell and run outside the
+project's benches. Its findings L1 to L5 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Finding
+     - Severity
+     - Repair
+     - Test or run, status
+   * - L1
+     - A clean-clone CI took 13,900 core-seconds on a second machine, 6,000
+       of them in the offset bench, whose every draw carried the 300 idle
+       devices of the drive logic over a 6 us ramp.
+     - moderate
+     - The offset bench ties the switch gates in the sample state without
+       the drive logic and finds the trip by a ten-step binary search
+       after one auto-zero.
+     - offset: 11 s a draw at tt (200 draws in 36.7 core-minutes,
+       make offset-draws). CI totals in section 6.
+   * - L2
+     - The crossings were read as one whole-circuit run.
+     - moderate
+     - make crossings runs each leaf cell's shortest bench at each crossing.
+     - doc/crossings.rst.
+   * - L3
+     - The ladder bench's operating point converged only through the
+       transient fallback.
+     - low
+     - The ladder bench ramps its supplies and inputs from zero.
+     - ladder: the initial transient solution is all zero. Met.
+   * - L4
+     - V_az of 0.444 V at tt 85 C 1.32 V and 111 pA of gate tunnelling at
+       ff 85 C stood open.
+     - moderate
+     - Settled at the crossings.
+     - doc/crossings.rst.
+   * - L5
+     - The ramp offset search was quantized in 0.2 mV steps, half the
+       measured sigma.
+     - low
+     - The binary search resolves 15.6 uV (16 mV over 1024).
+     - offset, 200 draws: sigma 0.361 mV.
