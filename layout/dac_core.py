@@ -18,6 +18,7 @@ NUMBERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14,
     "Via1": 19, "Via2": 29, "Metal3": 30, "NWell": 31, "MIM": 36, "Via3": 49,
     "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
+    "TopVia2": 133, "TopMetal2": 134,
 }
 LAYER = {name: layout.layer(number, 0) for name, number in NUMBERS.items()}
 TEXT = {name: layout.layer(NUMBERS[name], 25) for name in
@@ -88,7 +89,7 @@ ROW_Y     = 3.0      # lower edge of every switch's activ
 JOG_Y     = 7.6      # centre of the drain and source jogs
 BUS_Y     = 9.3      # centre of the lowest source bus
 BAR_Y     = 20.7     # centre of the lowest bottom-plate bar
-TRACK     = 1.2      # pitch of buses, bars and channel lines
+TRACK     = 1.2      # pitch of buses and bars
 PITCH     = 13.6     # unit capacitor pitch, both ways
 ARRAY_X   = 3.0      # MIM origin of the lower left dummy
 ARRAY_Y   = 33.6
@@ -134,9 +135,7 @@ UNITS = {
 DUMMIES = [(c, r) for c in range(-3, 4) for r in range(-3, 4)
            if max(abs(c), abs(r)) == 3 or (abs(c), abs(r)) == (2, 2)]
 
-# Channel k lies between columns k and k + 1. A unit on the channel's left
-# leaves low in its plate, one on the right a little higher, both below the
-# top-plate straps that cross the channel.
+# Channel k lies between columns k and k + 1.
 CHANNEL = {}
 for r in (-1, 0, 1):
     CHANNEL[(-2, r)] = -3
@@ -151,67 +150,82 @@ for r in (0, 1, 2):
 for r in (-2, -1):
     CHANNEL[(0, r)] = 0
 
-TAB_LEFT  = 0.6      # tab centres above the MIM origin
-TAB_RIGHT = 2.6
+TAP_Y      = 3.5     # Via4 in the rim, above the MIM origin
+RIM_VIA    = 0.3     # Via4 centre outside the MIM edge
+MOAT       = 0.6     # Metal5 space between each plate and the shield
 LINE_WIDTH = 0.6
+UNIT_LINE  = 0.4     # each unit's line, narrow to keep its load on the mesh low
+LINE_PITCH = 1.0
+RUNG_Y     = 10.3    # top-plate rung, above the MIM origin of row 2
 
 for c in range(-3, 4):
     for r in range(-3, 4):
         device("cmim", column_x(c), row_y(r), w="7u", l="7u")
 
 # ---- bottom-plate lines ---------------------------------------------------------
-tracks = {}
-lines = {}
-for (c, r), net in sorted(UNITS.items(), key=lambda item: -item[0][1]):
-    k = CHANNEL[(c, r)]
-    used = tracks.setdefault(k, [])
-    if net not in used:
-        used.append(net)
-    x_track = column_x(k) + 8.5 + TRACK * used.index(net)
-    on_left = k == c
-    y_tab = row_y(r) + (TAB_LEFT if on_left else TAB_RIGHT)
-    plate_edge = column_x(c) + (7.6 if on_left else -0.6)
-    box("Metal5", plate_edge, y_tab - 0.4, x_track + (0.35 if on_left else -0.35), y_tab + 0.4)
-    via("Via4", x_track, y_tab)
-    top_end = lines.get((k, net), (x_track, y_tab))[1]
-    lines[(k, net)] = (x_track, max(top_end, y_tab))
+# Each unit drops to Metal4 at the same place in its rim and has a line of
+# its own down a channel. Tracks fill from each plate outwards in row order,
+# so no jog crosses a line that runs higher.
+channel_units = {}
+for (c, r) in UNITS:
+    channel_units.setdefault(CHANNEL[(c, r)], []).append((c, r))
 
-for (k, net), (x_track, y_top) in lines.items():
-    vertical("Metal4", x_track, bar_y[net] - 0.3, y_top + 0.3, LINE_WIDTH)
-    via("Via3", x_track, bar_y[net])
-    bar_reach[net].append(x_track)
+for k, units in channel_units.items():
+    left = sorted((unit for unit in units if unit[0] == k), key=lambda unit: unit[1])
+    right = sorted((unit for unit in units if unit[0] != k), key=lambda unit: unit[1])
+    places = [(unit, column_x(k) + 8.8 + LINE_PITCH * n, 1) for n, unit in enumerate(left)]
+    places += [(unit, column_x(k) + 11.8 - LINE_PITCH * n, -1) for n, unit in enumerate(right)]
+    for (c, r), x_track, side in places:
+        net = UNITS[(c, r)]
+        x_via = column_x(c) + 3.5 + side * (3.5 + RIM_VIA)
+        y_tap = row_y(r) + TAP_Y
+        via("Via4", x_via, y_tap)
+        horizontal("Metal4", y_tap, x_via - side * 0.2, x_track + side * UNIT_LINE / 2, UNIT_LINE)
+        vertical("Metal4", x_track, bar_y[net] - UNIT_LINE / 2, y_tap + UNIT_LINE / 2, UNIT_LINE)
+        via("Via3", x_track, bar_y[net])
+        bar_reach[net].append(x_track)
+
+# ---- shield ----------------------------------------------------------------------
+# A vssa Metal5 mesh fills every channel and gap and rings the array. It
+# hides the lines from the top plate, and gives each unit, inner or outer,
+# the same surroundings, so every unit carries the same wiring coupling.
+frame = db.DBox(column_x(-3) - 2.0, row_y(-3) - 2.0, column_x(3) + 9.0, row_y(3) + 9.0)
+mesh = db.Region(frame.to_itype(layout.dbu))
+for c in range(-3, 4):
+    for r in range(-3, 4):
+        window = db.DBox(column_x(c) - 0.6 - MOAT, row_y(r) - 0.6 - MOAT,
+                         column_x(c) + 7.6 + MOAT, row_y(r) + 7.6 + MOAT)
+        mesh -= db.Region(window.to_itype(layout.dbu))
+cell.shapes(LAYER["Metal5"]).insert(mesh)
 
 # ---- top plate -----------------------------------------------------------------
-# Straps run along the columns over the units and cross a channel only
-# above the highest line in it.
+# TopMetal2 column straps, a TopVia2 on each unit. Over the mesh, TopMetal1
+# would add 43 aF/um2 to the top plate in the kit's extraction rules and
+# TopMetal2 adds 6. The straps run on across the gap beyond the end units,
+# so every unit has strap over both of its outer rims.
 for c in range(-2, 3):
-    rows = (-1, 1) if abs(c) == 2 else (-2, 2)
-    box("TopMetal1", column_x(c) + 2.5, row_y(rows[0]) + 0.35, column_x(c) + 4.5, row_y(rows[1]) + 6.65)
-box("TopMetal1", column_x(-1) + 2.5, row_y(2) + 4.4, column_x(1) + 4.5, row_y(2) + 6.4)
-box("TopMetal1", column_x(-2) + 2.5, row_y(1) + 4.4, column_x(-1) + 4.5, row_y(1) + 6.4)
-box("TopMetal1", column_x(1) + 2.5, row_y(1) + 4.4, column_x(2) + 4.5, row_y(1) + 6.4)
+    low = -1 if abs(c) == 2 else -2
+    box("TopMetal2", column_x(c) + 2.5, row_y(low) - 6.0, column_x(c) + 4.5, row_y(2) + RUNG_Y + 1.0)
+horizontal("TopMetal2", row_y(2) + RUNG_Y, column_x(-2) + 2.5, column_x(2) + 4.5, 2.0)
+for c, r in UNITS:
+    centred("TopVia2", column_x(c) + 3.5, row_y(r) + 3.5, 0.9, 0.9)
 text("TopMetal1", "top", column_x(0) + 3.5, row_y(0) + 3.5)
 
 # ---- dummies -------------------------------------------------------------------
-# Both plates on vssa: the top plate reaches its own bottom plate through a
-# TopVia1 just above the MIM.
+# Both plates on vssa. A TopVia1 just outside the MIM, on the side away from
+# the active units, joins them, and the bottom plate runs on into the mesh.
 for c, r in DUMMIES:
     x, y = column_x(c), row_y(r)
-    box("TopMetal1", x + 2.5, y + 6.0, x + 4.5, y + 8.84)
-    box("Metal5", x + 2.5, y + 7.0, x + 4.5, y + 8.6)
-    centred("TopVia1", x + 3.5, y + 8.21, 0.42, 0.42)
+    if r >= 0:
+        box("TopMetal1", x + 2.5, y + 6.0, x + 4.5, y + 8.84)
+        box("Metal5", x + 2.5, y + 7.0, x + 4.5, y + 8.6)
+        centred("TopVia1", x + 3.5, y + 8.21, 0.42, 0.42)
+    else:
+        box("TopMetal1", x + 2.5, y - 1.84, x + 4.5, y + 1.0)
+        box("Metal5", x + 2.5, y - 1.6, x + 4.5, y)
+        centred("TopVia1", x + 3.5, y - 1.21, 0.42, 0.42)
 
-for c in range(-3, 3):
-    for r in (-3, 3):
-        box("Metal5", column_x(c) + 7.6, row_y(r) + 2.0, column_x(c + 1) - 0.6, row_y(r) + 5.0)
-for r in range(-3, 3):
-    for c in (-3, 3):
-        box("Metal5", column_x(c) + 2.0, row_y(r) + 7.6, column_x(c) + 5.0, row_y(r + 1) - 0.6)
-for c in (-2, 2):
-    box("Metal5", column_x(c) + 2.0, row_y(2) + 7.6, column_x(c) + 5.0, row_y(3) - 0.6)
-    box("Metal5", column_x(c) + 2.0, row_y(-3) + 7.6, column_x(c) + 5.0, row_y(-2) - 0.6)
-
-# ring to the vssa bus at both lower corners
+# mesh and dummies to the vssa bus at both lower corners
 for c, offset in ((-3, 2.0), (3, 5.0)):
     x = column_x(c) + offset
     via("Via4", x, row_y(-3) - 0.1)

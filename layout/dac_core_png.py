@@ -15,7 +15,7 @@ PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/
 
 # Layers shown: wells, diffusion, poly, resistor body, metals and the MIM
 SHOWN = {(31, 0), (1, 0), (5, 0), (128, 0), (14, 0), (8, 0), (10, 0), (30, 0), (50, 0),
-         (67, 0), (36, 0), (126, 0)}
+         (67, 0), (36, 0), (126, 0), (134, 0)}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
