@@ -307,3 +307,54 @@ Cause
 Fix
    The ties are cut into convex pieces and each is summed with a convex
    disk, which takes 0.7 s with the same result.
+
+5.4 Carry DNL of the first drawn array
+--------------------------------------
+
+Symptom
+   The weights bench on the first drawn core read a 128-carry DNL of
+   -0.20 LSB at tt, -0.19 at ss and -0.21 at ff (extracted), against a
+   0.25 LSB row.
+
+Cause
+   Each unit's bottom-plate coupling to the top plate ranged from 0.76 fF
+   (b7 units) to 0.94 fF (b5) and 1.18 fF (C0), set by the length and side
+   of its Metal5 tab, its line's exposure and where the top-plate straps
+   ended. The eight b7 units carried about 0.9 fF less than their share.
+
+Fix
+   Every unit drops to Metal4 at the same place on its rim and runs its
+   own line down the channel under a vssa Metal5 mesh that fills every
+   channel and gap; the top plate is joined by TopMetal2 straps that run
+   past the end units. Every unit then couples 0.497 to 0.501 fF, and the
+   worst carry reads 0.013 LSB at tt, 0.012 at ss and 0.025 at ff.
+
+5.5 Outer single units reading high
+-----------------------------------
+
+Symptom
+   With shields in the channels only, b4 and C0 read 0.035 fF above the
+   other units (extracted).
+
+Cause
+   The edges of their Metal4 lines fringed up to TopMetal1 strap segments
+   over the row gaps.
+
+Fix
+   No TopMetal1 crosses a gap; TopMetal2 straps join the units, and the
+   mesh also fills the gaps.
+
+5.6 Top-plate wiring over its budget
+------------------------------------
+
+Symptom
+   The first mesh version put 67.8 fF of wiring on the top plate, against
+   60 fF.
+
+Cause
+   The TopMetal2 straps and their rung ran over the dummy rows and coupled
+   to vssa.
+
+Fix
+   The straps stop just past the end gaps, the rung lies in the gap above
+   row 2, and the mesh keeps 0.6 um from every plate: 55.0 fF.
