@@ -12,7 +12,7 @@ SEQUENCER_SRC := rtl/coeladder_seq.sv benches/cosim/coeladder_seq_cosim.sv
 SEARCH_VVP    := build/sim/offset_search.vvp
 SEARCH_SRC    := benches/cosim/offset_search.sv
 
-.PHONY: all build sim test pending clean
+.PHONY: all build sim test pending crossings hold clean
 
 all: build
 
@@ -38,6 +38,34 @@ test: build
 	    signoff run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+# ---- block benches at the crossings of the ranges ----------------------------
+# Run outside CI. Each run keeps its log under build/crossings, and a failing run
+# does not stop the next. The ladder row sweeps temperature, so its runs are
+# pinned to each crossing's own temperature.
+CROSSINGS        := crossings/coeladder_crossings.toml
+CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs,tt_hot_high
+HOLD_CORNERS     := ff,ss_hot,ff_hot_low,ff_wcs,tt_hot_high
+CROSSING_RUN     = run() { name=$$1; shift; echo "---- $$name ----"; \
+	signoff sim $(CROSSINGS) "$$@" -j 3 --out build/crossings/$$name \
+	    > build/crossings/$$name.log 2>&1 || status=1; \
+	cat build/crossings/$$name.log; }
+
+crossings: build
+	@mkdir -p build/crossings
+	@status=0; $(CROSSING_RUN); \
+	run blocks resolve startup dac_drive sampler autozero vaz --corner $(CROSSING_CORNERS); \
+	run ladder_cold ladder --corner ff_cold,ss_bcs --at temp=-20; \
+	run ladder_hot ladder --corner ss_hot,ff_hot_low,ff_wcs,tt_hot_high --at temp=85; \
+	run first_conversion first_conversion --corner $(CROSSING_CORNERS) --at code=2,253; \
+	run hold hold --corner $(HOLD_CORNERS); \
+	exit $$status
+
+hold: build
+	@mkdir -p build/crossings
+	@status=0; $(CROSSING_RUN); \
+	run hold hold --corner $(HOLD_CORNERS); \
 	exit $$status
 
 pending:
