@@ -14,6 +14,8 @@ xmazbn azb   az      vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xmazbp azb   az      vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xmazsn azs   azb     vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xmazsp azs   azb     vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xmtien aztie azs     vssa vssa sg13_lv_nmos w=0.3u l=0.13u   $ ties the T-switch middles once azs is low
+xmtiep aztie azs     vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * ---- bias core ---------------------------------------------------------------
 xmn1   vbn   vbn  vssa vssa sg13_lv_nmos w=8u  l=1u            $ weak inversion at 0.5 uA
@@ -51,8 +53,17 @@ xcon   on    vssa           cparasitic c=10f
 * ---- auto-zero switches and hold -------------------------------------------
 * Thick-oxide switches: a longer thin-oxide channel leaks more in this kit
 * (1.4 nA at L = 1 um, ff 85 C), the thick-oxide one 5 to 17 pA.
-xsa    vx_az azs  op   vssa sg13_hv_nmos w=2u l=0.45u          $ 55 k at ss, far above the loop's UGF
-xsb    hold  azs  on   vssa sg13_hv_nmos w=2u l=0.45u
+* Each is a T: two halves in series with the middle tied to ground while az
+* is low. Every latch reset kicks op and on about 0.3 V below ground, which
+* would open a single switch for a few ns each period and drain the top
+* plate. The tie follows azs through one more inverter, so it closes only
+* after the halves have opened.
+xsa1   vx_az azs  mida vssa sg13_hv_nmos w=2u l=0.45u          $ 110 k for the pair at ss, far above the loop's UGF
+xsa2   mida  azs  op   vssa sg13_hv_nmos w=2u l=0.45u
+xsat   mida  aztie vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xsb1   hold  azs  midb vssa sg13_hv_nmos w=2u l=0.45u
+xsb2   midb  azs  on   vssa sg13_hv_nmos w=2u l=0.45u
+xsbt   midb  aztie vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xch    hold  vssa           cap_cmim w=32.6u l=32.6u           $ 1.60 pF: 21 units plus top-plate wiring
 xchw   hold  vssa           cparasitic c=5f
 
