@@ -358,3 +358,77 @@ Cause
 Fix
    The straps stop just past the end gaps, the rung lies in the gap above
    row 2, and the mesh keeps 0.6 um from every plate: 55.0 fF.
+
+6. Crossings
+============
+
+6.1 Top plate drained by the latch reset
+----------------------------------------
+
+Symptom
+   At ff, 85 C and 1.32 V, with the DAC frozen in the b7 trial and the
+   input at 0 V, the top plate fell 1.11 mV in 10 us (0.385 LSB, about
+   160 pA), eight times what a DC run of the preamp predicts (hold bench).
+
+Cause
+   Every StrongARM reset kicks op and on from about 0.26 V to -0.31 V
+   through the input pair's gate capacitance. With op below ground the
+   thick-oxide az switch, gate at 0 V, conducts from the top plate for a
+   few nanoseconds each period.
+
+Fix
+   Each az switch is a T of two thick-oxide halves with the middle tied to
+   vssa by a small NMOS, driven one inverter after the switch gates so it
+   closes only once they are open. The frozen figure at 0 V fell to
+   0.088 LSB, and the droop over a conversion against the hold node to
+   0.024 and 0.045 LSB for codes 2 and 253 (extracted core). The
+   auto-zero phase margin is 89.6 to 95.8 deg.
+
+6.2 Sampler opening outside its window
+--------------------------------------
+
+Symptom
+   The sampler TG opened 4.63 ns after az at ff_cold and 15.06 ns after it
+   at ss_hot, outside 5 to 15 ns (make crossings, schematic).
+
+Cause
+   The delay is a weak PMOS charging 38 fF, and its current spreads by 3.3
+   times over the crossings, more than the window's ratio of 3.
+
+Fix
+   None made. The az switch's gate passes vdd/2 within 0.15 ns of az at
+   every crossing, so bottom-plate sampling holds with 4.5 ns to spare,
+   and the next event is 1 us later. The miss is listed.
+
+6.3 Auto-zero level outside its window
+--------------------------------------
+
+Symptom
+   V_az read 0.283 V at ss_bcs, 0.490 V at ff_wcs and 0.444 V at
+   tt_hot_high, against 0.30 to 0.43 V.
+
+Cause
+   R_L is all rhigh, while R_B is half rhigh and half rppd to flatten V_az
+   over temperature. rhigh spreads 25 % over the passive corners and rppd
+   10 %, so R_L over R_B moves 15 % from bcs to wcs.
+
+Fix
+   None made. The lower edge binds through the top plate's lowest point,
+   which stays inside its -0.1 V limit at ss_bcs (-0.097 V, make
+   crossings); the upper edge leaves 0.47 V or more below vdda at 1.32 V.
+   Longer loads would move the whole spread up and break the upper edge at
+   1.08 V. The miss is listed.
+
+6.4 Hold bench stopping at ff
+-----------------------------
+
+Symptom
+   The hold run at ff with the input at 1.0 V stopped with "timestep too
+   small" at vref.
+
+Cause
+   A long quiet hold let the step grow until the next clock edge could not
+   be resolved.
+
+Fix
+   A 5 ns maximum step in the deck.
