@@ -427,8 +427,8 @@ Symptom
    small" at vref.
 
 Cause
-   A long quiet hold let the step grow until the next clock edge could not
-   be resolved.
+   The deck left the step size free over the 10 us hold; with a 5 ns
+   maximum step every case runs.
 
 Fix
    A 5 ns maximum step in the deck.
