@@ -427,8 +427,8 @@ Symptom
    small" at vref.
 
 Cause
-   The deck left the step size free over the 10 us hold; with a 5 ns
-   maximum step every case runs.
+   A clock edge with the top plate near ground met a maximum step of
+   20 ns.
 
 Fix
    A 5 ns maximum step in the deck.

@@ -72,8 +72,12 @@ The table below lists the findings R1 to R11 on the first plan.
        turn code 253 into 252.
      - moderate
      - Thick-oxide az switches, 5 to 17 pA with 0.5 to 0.8 V across them
-       at ff 85 C. Gate tunnelling of the input pair (111 pA) remains.
-     - first_conversion at ff for codes 2 and 253. Met, both exact.
+       at ff 85 C, made T-switches once the latch reset was found to open
+       them (design note 6.1). Gate tunnelling of the input pair (111 pA)
+       remains.
+     - first_conversion at ff for codes 2 and 253, and the row
+       top_plate_conversion (hold bench, droop over one conversion against
+       the hold node, 0.1 LSB) at ff. Status in section 6.
    * - R8
      - At ss -20 C an L = 0.13 um sampling TG is 50 to 100 kohm at
        mid-scale, so sampling is slower than planned.
