@@ -18,7 +18,7 @@ KLAYOUT       := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -
 PYTHON_EXE    ?= python3
 RULE_TOP      ?= dac_core
 
-.PHONY: all build pictures sim test pending rules rules-test crossings hold offset-draws clean
+.PHONY: all build pictures sim test pending rules rules-test measure-test crossings hold offset-draws clean
 
 all: build
 
@@ -53,6 +53,7 @@ test: build
 	@status=0; \
 	$(MAKE) --no-print-directory rules-test || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory measure-test || status=1; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -101,6 +102,13 @@ rules: build
 
 rules-test:
 	$(PYTHON_EXE) tests/test_layout_rules.py
+
+# ---- tests of the benches' own measurements ---------------------------------
+measure-test: build
+	@status=0; \
+	python3 tests/test_weights_dnl.py || status=1; \
+	python3 tests/test_offset_bench.py || status=1; \
+	exit $$status
 
 # ---- longer runs outside CI -------------------------------------------------
 # 200 mismatch draws of the offset at typical, against the row's 30.

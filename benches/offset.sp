@@ -9,13 +9,15 @@ coeladder offset: comparator trip point after one auto-zero
 * 10 kohm, so after az opens at 3.5 us the ideal trip is the level held
 * during auto-zero. A ten-step binary search then moves the input by
 * 8 mV, 4 mV and so on, one step for each strobe, and the trip is known
-* to 16 uV after 2 us.
+* to 16 uV after 2 us. inject adds a known input offset after az opens,
+* for the bench's own test, and is 0 in every sign-off run.
 
 .include cells/dac_core.spice
 .include cells/preamp.spice
 .include cells/latch.spice
 
 .param hold=0.5 span=8m start=3.75u period=200n
+.param inject=0
 .param lsb={2*span/1024}
 
 * ---- supplies and references ---------------------------------------------
@@ -38,7 +40,7 @@ aword  [w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] [a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] to_analog
 bsearch trial 0 V = {hold-span} + {lsb}*(512*v(a9) + 256*v(a8) + 128*v(a7) + 64*v(a6) + 32*v(a5)
 +                                       + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0))
 vin vin_s 0 PWL(0 0 {tramp} {hold} 3.6u {hold})
-bin vin_t 0 V = v(vin_s) + (time > 3.6u ? v(trial) - hold : 0)
+bin vin_t 0 V = v(vin_s) + (time > 3.6u ? v(trial) - hold + {inject} : 0)
 rin vin_t vin_bus 10k
 
 * ---- phases --------------------------------------------------------------

@@ -7,8 +7,9 @@ coeladder weights: top-plate weight of each DAC group about balance
 * az until 2.5 us so the top plate sits at its balance level, then steps
 * the node that feeds the group by +d and back, then by -d and back. The
 * weight is the top plate's change over the feeding node's change, taken
-* in both signs and averaged, each sign less the top plate's drift between
-* the two base states (gate leakage, a few uV/us). A binary group is fed from vref, the
+* in both signs, each sign less the top plate's drift between the two base
+* states (gate leakage, a few uV/us); weights_dnl.py averages the signs and
+* works out the checks and the carries. A binary group is fed from vref, the
 * termination and the sixteen sampling units from the vin bus, a ladder
 * unit and C0 from their taps with the ladder on.
 *
@@ -104,6 +105,7 @@ xw_on    on   0 cparasitic c=4f
 .option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 .control
+set numdgt=9
 save v(top) v(vref) v(vin_bus) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5)
 let up     = vector(12)
 let down   = vector(12)
@@ -173,73 +175,38 @@ while k <= 11
   let k = k + 1
 end
 
-* ---- weights ---------------------------------------------------------------
-let w = (up + down) / 2
-let sign_err = abs(up[1,11] - down[1,11]) / w[1,11]
-let w_b7 = w[1]
-let w_b6 = w[2]
-let w_b5 = w[3]
-let w_b4 = w[4]
-let w_term = w[5]
-let w_sample = w[6]
-let w_b3 = w[7]
-let w_b2 = w[8]
-let w_b1 = w[9]
-let w_b0 = w[10]
-let w_half = w[11]
-echo "w_b7 = $&w_b7"
-echo "w_b6 = $&w_b6"
-echo "w_b5 = $&w_b5"
-echo "w_b4 = $&w_b4"
-echo "w_term = $&w_term"
-echo "w_sample = $&w_sample"
-echo "w_b3 = $&w_b3"
-echo "w_b2 = $&w_b2"
-echo "w_b1 = $&w_b1"
-echo "w_b0 = $&w_b0"
-echo "w_half = $&w_half"
-let r1 = ratio[1]
-let r2 = ratio[2]
-let r3 = ratio[3]
-let r4 = ratio[4]
-let r5 = ratio[5]
-echo "ratio_n1 = $&r1"
-echo "ratio_n2 = $&r2"
-echo "ratio_n3 = $&r3"
-echo "ratio_n4 = $&r4"
-echo "ratio_n5 = $&r5"
-
-* ---- checks ------------------------------------------------------------------
-let sign_mismatch_pct = 100 * vecmax(sign_err)
-let sum_mismatch_pct = 100 * abs(w_sample - w_b7 - w_b6 - w_b5 - w_b4 - w_term) / w_sample
-echo "sign_mismatch_pct = $&sign_mismatch_pct"
-echo "sum_mismatch_pct = $&sum_mismatch_pct"
-
-* ---- carry DNL -----------------------------------------------------------------
-* Each code bit's step against vref; the step where bit b carries is its own
-* weight less every lower one, against the mean step over the 255 codes.
-let bitw = vector(8)
-let bitw[0] = w_b0 * r4
-let bitw[1] = w_b1 * r3
-let bitw[2] = w_b2 * r2
-let bitw[3] = w_b3 * r1
-let bitw[4] = w_b4
-let bitw[5] = w_b5
-let bitw[6] = w_b6
-let bitw[7] = w_b7
-let lsb = mean(bitw) * 8 / 255
-let worst = 0
-let b = 1
-while b <= 7
-  let lower = mean(bitw[0,b-1]) * b
-  let dnl_b = (bitw[b] - lower) / lsb - 1
-  echo "dnl_carry_b$&b = $&dnl_b"
-  if abs(dnl_b) > worst
-    let worst = abs(dnl_b)
-  end
-  let b = b + 1
-end
-echo "dnl_lsb = $&worst"
+* ---- weights in both signs, for weights_dnl.py ------------------------------
+let up_b7 = up[1]
+let down_b7 = down[1]
+let up_b6 = up[2]
+let down_b6 = down[2]
+let up_b5 = up[3]
+let down_b5 = down[3]
+let up_b4 = up[4]
+let down_b4 = down[4]
+let up_term = up[5]
+let down_term = down[5]
+let up_sample = up[6]
+let down_sample = down[6]
+let up_b3 = up[7]
+let down_b3 = down[7]
+let up_b2 = up[8]
+let down_b2 = down[8]
+let up_b1 = up[9]
+let down_b1 = down[9]
+let up_b0 = up[10]
+let down_b0 = down[10]
+let up_half = up[11]
+let down_half = down[11]
+let ratio_n1 = ratio[1]
+let ratio_n2 = ratio[2]
+let ratio_n3 = ratio[3]
+let ratio_n4 = ratio[4]
+let ratio_n5 = ratio[5]
+print up_b7 down_b7 up_b6 down_b6 up_b5 down_b5 up_b4 down_b4
+print up_term down_term up_sample down_sample up_b3 down_b3 up_b2 down_b2
+print up_b1 down_b1 up_b0 down_b0 up_half down_half
+print ratio_n1 ratio_n2 ratio_n3 ratio_n4 ratio_n5
 .endc
 
 .end

@@ -329,3 +329,50 @@ project's benches. Its findings L1 to L5 follow.
      - low
      - The binary search resolves 15.6 uV (16 mV over 1024).
      - offset, 200 draws: sigma 0.361 mV.
+
+6. Findings on this revision's changes
+======================================
+
+The driver split, the drawn core with its shield mesh and TopMetal2 straps,
+the T-switches and the new benches went to a fresh reader with the
+specification and the change alone. It ran the benches at tt, ss and ff
+and at the crossings, and showed no fault in the circuit. Its findings on
+the benches and documents follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - E1
+     - The benches' own measurements (the weight arithmetic, the offset
+       search, the gap, droop and settling figures) had no tests, so a
+       factor of 2 or a reversed sign would pass unseen.
+     - moderate
+     - The weight arithmetic moved into benches/weights_dnl.py; the offset
+       bench takes a known input offset for its test.
+     - tests/test_weights_dnl.py (ideal weights, b6 and b5 swapped, b4
+       half an LSB heavy, the worst of two unequal sign errors in both
+       orders, missing, garbled, truncated and empty input) and
+       tests/test_offset_bench.py (+1, -1 and +0.5 mV move the reading by
+       exactly their size with opposite sign; 20 mV reads the range end),
+       both in make test. The other benches' measurements stay listed
+       (pending measurement_tests).
+   * - E2
+     - The README still described the schematic-only first circuit.
+     - low
+     - Rewritten with the drawn core, dac_drive and the CI figures.
+     - README.
+   * - E3
+     - The crossings report was made before the T-switches, and the
+       auto-zero loop's unity-gain frequency at ss_hot (0.89 MHz against
+       4.0 to 6.3 MHz elsewhere) was not recorded.
+     - low
+     - make crossings was run again on the extracted core with the
+       T-switches, and the report rewritten.
+     - doc/crossings.rst; the switch comment in cells/preamp.spice gives
+       the ss_hot bandwidth.
