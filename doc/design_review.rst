@@ -77,7 +77,7 @@ The table below lists the findings R1 to R11 on the first plan.
        remains.
      - first_conversion at ff for codes 2 and 253, and the row
        top_plate_conversion (hold bench, droop over one conversion against
-       the hold node, 0.1 LSB) at ff. Status in section 6.
+       the hold node, 0.1 LSB) at ff. Status in section 7.
    * - R8
      - At ss -20 C an L = 0.13 um sampling TG is 50 to 100 kohm at
        mid-scale, so sampling is slower than planned.
@@ -156,8 +156,11 @@ specification.
        LSB of DNL.
      - serious
      - The model is to take every bit's top-plate weight, and C0's, from
-       the extracted dac_core at each corner.
-     - Not built yet: the drawn core and the model are pending.
+       the extracted dac_core at each corner; the weights bench measures
+       them now and holds the carries' DNL.
+     - Row weights_carry_dnl (0.25 LSB) on the extracted core, guarded by
+       the planted layout fault. Status in section 7. The model is
+       pending.
    * - S4
      - A constant-gm bias stuck near zero current after a supply ramp
        looks settled at once against its own final value.
@@ -243,7 +246,7 @@ fresh reader with the specification and that revision found V1 to V6.
        configuration, then a small step of the group's feed in both signs,
        averaged, less the drift between the base states.
      - weights bench on the extracted core, rows weights_sign and
-       weights_sum. Status in section 6.
+       weights_sum. Status in section 7.
    * - V2
      - The plan's allowances sum to about 15,000 core-seconds before the
        model, the fault reruns and the flow.
@@ -376,3 +379,37 @@ the benches and documents follow.
        T-switches, and the report rewritten.
      - doc/crossings.rst; the switch comment in cells/preamp.spice gives
        the ss_hot bandwidth.
+
+7. Status after this revision
+=============================
+
+The figures below come from the clean-clone CI run of this revision, with
+dac_core extracted and the other cells from their schematics, unless a run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - ID
+     - Run
+     - Figure
+   * - V1, S3
+     - weights, tt, ss and ff
+     - sign disagreement 0.087 % at worst (0.2 % row), sampling units
+       against their groups 0.012 % (0.1 % row), carry DNL 0.013 to
+       0.025 LSB (0.25 LSB row). The planted b7 fault reads 0.44 to
+       0.55 LSB and is caught.
+   * - V2, L1
+     - the whole CI run
+     - 21.0 minutes on 8 cores; about 7,750 core-seconds of single-thread
+       runs, of which the offset bench's 30 draws are 472 s.
+   * - R7
+     - hold at ff (top_plate_conversion); first_conversion at ff
+     - 0.024 and 0.045 LSB of droop against the hold node over codes 2
+       and 253 (0.1 LSB row); both codes exact.
+   * - L2, L4
+     - make crossings
+     - every specification row holds at six crossings; the budgets missed
+       there (sampler opening, V_az window, frozen hold) are in
+       doc/crossings.rst and signoff/pending.
