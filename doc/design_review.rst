@@ -402,8 +402,9 @@ is named.
        0.55 LSB and is caught.
    * - V2, L1
      - the whole CI run
-     - 21.0 minutes on 8 cores; about 7,750 core-seconds of single-thread
-       runs, of which the offset bench's 30 draws are 472 s.
+     - 19.0 minutes on 8 cores and 6,590 s of user time, of which the
+       simulations are about 6,520 core-seconds and the offset bench's 30
+       draws 361 s (a 12,000 core-second budget).
    * - R7
      - hold at ff (top_plate_conversion); first_conversion at ff
      - 0.024 and 0.045 LSB of droop against the hold node over codes 2

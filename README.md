@@ -93,6 +93,24 @@ ss). The blocks at the crossings of the operating ranges are in
 doc/crossings.rst, the review in doc/design_review.rst and the failures
 met in doc/design_notes.rst.
 
+The run took 19.0 minutes on 8 cores and 6,590 s of user time. The
+single-thread simulations, read from their run folders, add up as below
+(core-seconds).
+
+| Bench | Runs | Core-seconds |
+|---|---|---|
+| convert | 3 | 2,149 |
+| first_conversion | 24 | 2,091 |
+| power | 1 | 409 |
+| offset | 30 | 361 |
+| faults (weights at three corners on the faulty core, start-up) | 6 | 347 |
+| weights | 3 | 311 |
+| powerdown | 1 | 174 |
+| ladder (coeladder.toml and dac_core.toml) | 4 | 287 |
+| hold | 2 | 129 |
+| dac_drive, sampler, resolve | 7 | 243 |
+| startup, vaz, autozero | 9 | 21 |
+
 Rows without a figure have no bench yet. They stand in `signoff/pending`
 with their reasons, as do the budgets missed at the crossings and every
 part not built yet.
