@@ -151,25 +151,10 @@ while k <= 11
   let down[k] = (top_b2 - top_m + drift) / (feed_b2 - feed_m)
 
 * ---- tap ratios, ladder on -------------------------------------------------
-  if k = 7
+  if k >= 7
     meas tran vref_b1 find v(vref) at=2.79u
-    let ratio[1] = feed_b1 / vref_b1
-  end
-  if k = 8
-    meas tran vref_b1 find v(vref) at=2.79u
-    let ratio[2] = feed_b1 / vref_b1
-  end
-  if k = 9
-    meas tran vref_b1 find v(vref) at=2.79u
-    let ratio[3] = feed_b1 / vref_b1
-  end
-  if k = 10
-    meas tran vref_b1 find v(vref) at=2.79u
-    let ratio[4] = feed_b1 / vref_b1
-  end
-  if k = 11
-    meas tran vref_b1 find v(vref) at=2.79u
-    let ratio[5] = feed_b1 / vref_b1
+    let tap = k - 6
+    let ratio[tap] = feed_b1 / vref_b1
   end
   destroy all
   let k = k + 1

@@ -24,11 +24,11 @@ module offset_search (
     logic       armed = 1'b0;
     logic       strobed = 1'b0;
 
+    initial #1 word = 10'b10_0000_0000;
+
     // Edges before the first whole clock period carry no decision: the
     // bridge's first value can read as an edge, and comp is undefined
     // before the latch has strobed once.
-    initial #1 word = 10'b10_0000_0000;
-
     always @(posedge clk)
         armed <= 1'b1;
 
