@@ -12,6 +12,8 @@ SEQUENCER_VVP := build/sim/coeladder_seq.vvp
 SEQUENCER_SRC := rtl/coeladder_seq.sv benches/cosim/coeladder_seq_cosim.sv
 SEARCH_VVP    := build/sim/offset_search.vvp
 SEARCH_SRC    := benches/cosim/offset_search.sv
+MODEL_BIN     := build/model/Vmodel_tb
+MODEL_SRC     := rtl/coeladder_seq.sv model/coeladder_analog_model.sv benches/model/model_tb.sv
 DAC_CORE_GDS  := build/gds/dac_core.gds
 DAC_CORE_PNG  := doc/img/dac_core.png
 KLAYOUT       := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -23,7 +25,7 @@ RULE_TOP      ?= dac_core
 all: build
 
 # ---- build ------------------------------------------------------------------
-build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(DAC_CORE_GDS)
+build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(MODEL_BIN) $(DAC_CORE_GDS)
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC)
 	@mkdir -p $(dir $@)
@@ -32,6 +34,14 @@ $(SEQUENCER_VVP): $(SEQUENCER_SRC)
 $(SEARCH_VVP): $(SEARCH_SRC)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(SEARCH_SRC)
+
+# The model's draws run compiled, about 25 times faster than in Icarus.
+$(MODEL_BIN): $(MODEL_SRC)
+	@mkdir -p $(dir $@)
+	verilator --binary --timing -O3 -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
+	    -Mdir build/model/obj $(MODEL_SRC) > build/model/verilator.log 2>&1 \
+	    || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/Vmodel_tb $@
 
 $(DAC_CORE_GDS): layout/dac_core.py
 	@mkdir -p $(dir $@)

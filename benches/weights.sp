@@ -110,6 +110,7 @@ save v(top) v(vref) v(vin_bus) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdu
 let up     = vector(12)
 let down   = vector(12)
 let ratio  = vector(6)
+let supply = vector(12)
 let k = 1
 while k <= 11
   alterparam cfg = $&k
@@ -151,8 +152,9 @@ while k <= 11
   let down[k] = (top_b2 - top_m + drift) / (feed_b2 - feed_m)
 
 * ---- tap ratios, ladder on -------------------------------------------------
+  meas tran vref_b1 find v(vref) at=2.79u
+  let supply[k] = vref_b1
   if k >= 7
-    meas tran vref_b1 find v(vref) at=2.79u
     let tap = k - 6
     let ratio[tap] = feed_b1 / vref_b1
   end
@@ -188,10 +190,13 @@ let ratio_n2 = ratio[2]
 let ratio_n3 = ratio[3]
 let ratio_n4 = ratio[4]
 let ratio_n5 = ratio[5]
+let vref_ladder_off = supply[1]
+let vref_ladder_on = supply[7]
 print up_b7 down_b7 up_b6 down_b6 up_b5 down_b5 up_b4 down_b4
 print up_term down_term up_sample down_sample up_b3 down_b3 up_b2 down_b2
 print up_b1 down_b1 up_b0 down_b0 up_half down_half
 print ratio_n1 ratio_n2 ratio_n3 ratio_n4 ratio_n5
+print vref_ladder_off vref_ladder_on
 .endc
 
 .end

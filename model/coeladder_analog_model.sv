@@ -63,6 +63,7 @@ module coeladder_analog_model (
     real resolve_ns;                    // strobe to comp
 
     // ---- this draw ---------------------------------------------------------
+    bit  noise_on;
     real weight [GROUPS];
     real tap    [1:5];
     integer noise_state;
@@ -82,6 +83,7 @@ module coeladder_analog_model (
         noise_frozen_v   = 0.0;
         resolve_ns       = 10.0;
         noise_state      = 1;
+        noise_on         = 1'b1;
         frozen_sum       = 0.0;
         frozen_noise     = 0.0;
         comp             = 1'b0;
@@ -149,6 +151,13 @@ module coeladder_analog_model (
             tap[k] = tap_measured[k] * ladder_ratio[k] * (2.0 ** k);
 
         noise_state = seed + 7919;
+    endtask
+
+    // ---- noise on or off --------------------------------------------------------
+    // Off for a static transfer, where the noise would only scatter the
+    // code density.
+    task automatic set_noise(input bit on);
+        noise_on = on;
     endtask
 
     // ---- parameter file ----------------------------------------------------------
@@ -237,7 +246,7 @@ module coeladder_analog_model (
     // auto-zero loop.
     always @(negedge az) begin
         frozen_sum   = plate_sum();
-        frozen_noise = noise_frozen_v * noise_gauss();
+        frozen_noise = noise_on ? noise_frozen_v * noise_gauss() : 0.0;
     end
 
     // ---- decision --------------------------------------------------------------------
@@ -248,7 +257,8 @@ module coeladder_analog_model (
     always @(negedge clk)
         if (bias_en && !az) begin
             top       = plate_sum() - frozen_sum;
-            threshold = sampling_weight() * (offset_v + frozen_noise + noise_decision_v * noise_gauss());
+            threshold = sampling_weight() * (offset_v + frozen_noise
+                                             + (noise_on ? noise_decision_v * noise_gauss() : 0.0));
             comp <= #(resolve_ns) (top < threshold);
         end
 

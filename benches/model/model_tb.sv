@@ -103,7 +103,9 @@ module model_tb;
                       draws, sine_points, sine_cycles);
             for (int draw = 0; draw < draws; draw++) begin
                 analog.draw_mismatch(first_seed + draw);
+                analog.set_noise(1'b0);
                 ramp_record(ramp_file, draw);
+                analog.set_noise(1'b1);
                 sine_record(sine_file, draw);
             end
             $fclose(ramp_file);
