@@ -118,6 +118,7 @@ measure-test: build
 	@status=0; \
 	python3 tests/test_weights_dnl.py || status=1; \
 	python3 tests/test_offset_bench.py || status=1; \
+	python3 tests/test_meas.py || status=1; \
 	exit $$status
 
 # ---- longer runs outside CI -------------------------------------------------

@@ -17,6 +17,10 @@ REF_SOURCE_OHM = 100.0
 # A resistor model without thermal noise would make the estimate too small.
 RHIGH_NOISE_RANGE = (0.8, 1.25)
 
+# The open-loop noise run must sit at the balance level, or the preamp's
+# gain that refers its noise to the input is wrong.
+TIE_GAP_V = 0.005
+
 
 def read_log(run, name):
     path = os.path.join(run, name + ".log")
@@ -56,6 +60,9 @@ def parameters(run):
     ratio = number(noise, "rhigh_noise_ratio")
     if not RHIGH_NOISE_RANGE[0] <= ratio <= RHIGH_NOISE_RANGE[1]:
         raise BenchError(f"a lone rhigh unit makes {ratio:g} of its 4kTR, so .noise can't be trusted")
+    gap = number(noise, "tie_gap_v")
+    if abs(gap) > TIE_GAP_V:
+        raise BenchError(f"the open-loop noise run sits {1e3 * gap:.1f} mV off the balance level")
     frozen = number(noise, "frozen_top_v") / sampling
     decision = number(noise, "decision_input_v")
     if not (frozen > 0 and decision > 0):

@@ -13,8 +13,9 @@ coeladder noise: comparator noise estimate from .noise
 *             its whole band, over its gain from the converter input
 *
 * With az open the top plate and the hold node have no DC path, so each is
-* tied to its balance level through 1 Tohm; that pole sits near 0.1 Hz,
-* far below the band that is integrated. The latch's own noise, divided
+* tied to its balance level through 1 Gohm. That holds them within a few
+* mV against their leakage, and its pole near 100 Hz lies far below the
+* band that is integrated (about 4 uV of its own noise above 10 kHz). The latch's own noise, divided
 * by the preamp's gain, is not in the estimate. A lone rhigh unit is run
 * first to check that the kit's poly resistors make their 4kTR.
 
@@ -55,8 +56,8 @@ xw_on    on   0 cparasitic c=4f
 * ---- balance ties for the open loop ----------------------------------------
 vtie_top   tie_top  0 0
 vtie_hold  tie_hold 0 0
-rtie_top   tie_top  top          1e12
-rtie_hold  tie_hold xpreamp.hold 1e12
+rtie_top   tie_top  top          1e9
+rtie_hold  tie_hold xpreamp.hold 1e9
 
 * ---- lone rhigh unit -------------------------------------------------------
 itest   0 probe DC 1u AC 1
@@ -89,6 +90,8 @@ set frozen = "$&onoise_total"
 
 * ---- az open: decision noise -------------------------------------------------
 alter vaz dc = 0
+op
+set open_gap = "$&v(top)"
 ac lin 1 10k 10k
 let gain = mag(v(op) - v(on))
 set gain = "$&gain"
@@ -103,9 +106,10 @@ let preamp_gain       = $gain
 let decision_output_v = $decision
 let decision_input_v  = $decision / $gain
 let top_level         = $top_level
+let tie_gap_v         = $open_gap - $top_level
 let hold_level        = $hold_level
 print rhigh_noise_ratio frozen_top_v preamp_gain decision_output_v decision_input_v
-print top_level hold_level
+print top_level hold_level tie_gap_v
 .endc
 
 .end

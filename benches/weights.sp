@@ -118,10 +118,13 @@ while k <= 11
   tran 1n 3.7u 0 2n
 
 * ---- four states: base, +d, base, -d ----------------------------------------
+* A measure keeps seven digits, so each state is read against the first
+* base state, where C0's 0.14 mV step keeps its precision.
   meas tran top_b1 find v(top) at=2.79u
-  meas tran top_p  find v(top) at=3.09u
-  meas tran top_b2 find v(top) at=3.39u
-  meas tran top_m  find v(top) at=3.69u
+  let dtop = v(top) - top_b1
+  meas tran top_p  find dtop at=3.09u
+  meas tran top_b2 find dtop at=3.39u
+  meas tran top_m  find dtop at=3.69u
   if k <= 4
     let feed = v(vref)
   end
@@ -144,11 +147,12 @@ while k <= 11
     let feed = v(xdut.n5)
   end
   meas tran feed_b1 find feed at=2.79u
-  meas tran feed_p  find feed at=3.09u
-  meas tran feed_b2 find feed at=3.39u
-  meas tran feed_m  find feed at=3.69u
-  let drift   = (top_b2 - top_b1) / 2
-  let up[k]   = (top_p - top_b1 - drift) / (feed_p - feed_b1)
+  let dfeed = feed - feed_b1
+  meas tran feed_p  find dfeed at=3.09u
+  meas tran feed_b2 find dfeed at=3.39u
+  meas tran feed_m  find dfeed at=3.69u
+  let drift   = top_b2 / 2
+  let up[k]   = (top_p - drift) / feed_p
   let down[k] = (top_b2 - top_m + drift) / (feed_b2 - feed_m)
 
 * ---- tap ratios, ladder on -------------------------------------------------

@@ -66,13 +66,24 @@ def evaluate(values):
     parts = sum(weight[group] for group in SAMPLING)
     sum_mismatch = abs(weight["sample"] - parts) / weight["sample"]
 
+    # ---- reference step -----------------------------------------------------
+    # b7 to b5 are tried with the ladder off. The code below each of their
+    # carries is decided with it on, on a reference lower by the drop across
+    # the 100 ohm source.
+    off = number(values, "vref_ladder_off")
+    on = number(values, "vref_ladder_on")
+    if not 0 < on <= off:
+        raise BenchError(f"vref reads {off:g} V with the ladder off and {on:g} V with it on")
+    drop = (off - on) / on
+
     # ---- carries -----------------------------------------------------------
     # A bit's step against vref is its group's weight, times its tap ratio
     # for a ladder unit. Where bit b carries, the code steps by that bit less
     # every lower one, against the mean step over the 255 codes.
     step = [weight[group] * (ratio[tap] if tap else 1.0) for group, tap in BITS]
     lsb = sum(step) / 255
-    carries = [(step[bit] - sum(step[:bit])) / lsb - 1 for bit in range(1, 8)]
+    carries = [(step[bit] * (1 + (drop if bit >= 5 else 0)) - sum(step[:bit])) / lsb - 1
+               for bit in range(1, 8)]
 
     figures = [("w_" + group, weight[group]) for group in GROUPS]
     figures.append(("sign_mismatch_pct", 100 * sign_mismatch))

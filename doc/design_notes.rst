@@ -432,3 +432,75 @@ Cause
 
 Fix
    A 5 ns maximum step in the deck.
+
+7. Model and sequencer
+======================
+
+7.1 Model draws too slow in Icarus
+----------------------------------
+
+Symptom
+   Two draws of the model with the sequencer RTL (a ramp of 8192
+   conversions and a sine of 1024) took 6.1 s in Icarus, so 200 draws
+   would take about 10 minutes a corner, and the dnl fault reruns them at
+   every corner.
+
+Cause
+   Every conversion runs 16 clock cycles of the RTL with real arithmetic
+   in an interpreted simulator.
+
+Fix
+   The model bench runs a Verilator build of the same sources
+   (build/model/Vmodel_tb, made by `make build`), at 0.13 s a draw. The
+   sequencer bench and the reset test stay in Icarus.
+
+7.2 Code density scattered by the comparator noise
+--------------------------------------------------
+
+Symptom
+   With the noise estimate on, the ramp of 32 points a code read a worst
+   DNL of 0.42 LSB over 200 draws at tt, against 0.36 LSB with the noise
+   off (model bench, tt).
+
+Cause
+   The noise of about 0.07 LSB rms moves each transition from one ramp
+   point to the next, so a code's count scatters by one or two hits out of
+   32, which reads as 0.05 LSB rms of false DNL.
+
+Fix
+   The ramp runs with the noise off and 64 points a code, so the DNL and
+   INL are the static transfer's to 1/64 LSB. The sine keeps the noise,
+   which the SNDR figure needs.
+
+7.3 Noise estimate dominated by flicker noise
+---------------------------------------------
+
+Symptom
+   The first estimate of the noise frozen at az opening read 11.6 mV at
+   the top plate (noise bench, tt).
+
+Cause
+   Two errors. The integration started at 1 Hz, where the preamp's
+   flicker noise is large but is cancelled by the auto-zero of every
+   conversion, and the deck took the square root of onoise_total, which
+   ngspice already gives as an rms voltage.
+
+Fix
+   The band runs from 10 kHz to 10 GHz and onoise_total is used as it is:
+   0.126 mV at the top plate, 0.177 mV at the input.
+
+7.4 Held ladder bits hidden by the park
+---------------------------------------
+
+Symptom
+   A sequencer that no longer cleared dl at cycle 0 passed every check of
+   the sequencer bench.
+
+Cause
+   The mid-scale park at cycle 15 clears dl too, so the cycle-0 clear is
+   redundant in back-to-back conversions.
+
+Fix
+   None needed in the RTL. The planted logic fault
+   (tests/faults/dl_held_in_sample.patch) removes both clears, and the
+   bench then reads code 15 for code 16 after 15.

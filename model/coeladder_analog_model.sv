@@ -46,9 +46,14 @@ module coeladder_analog_model (
     endfunction
 
     // ---- kit mismatch per unit -------------------------------------------
-    // cmim 1 %um on area over a 7 x 7 um unit, rhigh 5 %um over 1 x 108 um
-    localparam real CMIM_SIGMA  = 0.01 / 7.0;
-    localparam real RHIGH_SIGMA = 0.05 / $sqrt(108.0);
+    // cmim: 1 %um on area over a 7 x 7 um unit. rhigh: 5 %um on sheet
+    // resistance and 0.01 um^1.5 on width, over a 108 um unit whose drawn
+    // 1 um narrows to 0.92 um in the kit's model.
+    localparam real CMIM_SIGMA   = 0.01 / 7.0;
+    localparam real RHIGH_WIDTH  = 0.92;
+    localparam real RHIGH_LENGTH = 108.0;
+    localparam real RHIGH_SIGMA  = $sqrt((0.05 / $sqrt(RHIGH_WIDTH * RHIGH_LENGTH)) ** 2
+                                         + (0.01 / $sqrt(RHIGH_LENGTH) / RHIGH_WIDTH) ** 2);
 
     localparam int LADDER_UNITS = 14;
 

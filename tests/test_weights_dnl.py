@@ -54,6 +54,8 @@ expect("swapped_b6_b5", {"dnl_carry_b6": (-64, 1e-6), "dnl_carry_b5": (32, 1e-6)
                          "dnl_lsb": (64, 1e-6)})
 expect("wide_b4", {"dnl_carry_b4": (0.4971, 0.0005), "dnl_carry_b5": (-0.5010, 0.0005),
                    "dnl_carry_b7": (-0.5010, 0.0005), "dnl_lsb": (0.5010, 0.0005)})
+expect("reference_drop", {"dnl_carry_b7": (0.04097, 0.00005), "dnl_carry_b6": (0.02049, 0.00005),
+                          "dnl_carry_b5": (0.01024, 0.00005), "dnl_carry_b4": (0, 1e-9)})
 
 # ---- worst of unequal values, in both orders ---------------------------------
 expect("sign_b7_worse", {"sign_mismatch_pct": (0.5982, 0.0005)})
@@ -66,6 +68,7 @@ refuse("missing_down_half", "down_half")
 refuse("garbled_up_b7", "up_b7")
 refuse("truncated", "missing")
 refuse("zero_b0", "b0")
+refuse("reference_rise", "ladder")
 refuse("absent file", "No such file", os.path.join(CASES, "absent.log"))
 with tempfile.NamedTemporaryFile("w", suffix=".log") as empty:
     refuse("empty file", "missing", empty.name)

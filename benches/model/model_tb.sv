@@ -112,6 +112,8 @@ module model_tb;
             $fclose(sine_file);
         end else if (mode == "levels") begin
             // One code a line; each code's centre is converted back-to-back.
+            // The transistor transient it is compared with has no noise.
+            analog.set_noise(1'b0);
             if (!$value$plusargs("levels=%s", levels_path)) $fatal(1, "model_tb: +levels= is missing");
             list_file  = $fopen(levels_path, "r");
             level_file = $fopen({out, "/levels.codes"}, "w");

@@ -13,7 +13,7 @@ RATIOS = dict(n1=0.5, n2=0.25, n3=0.125, n4=0.0625, n5=0.03125)
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
-def write(name, header, up, down=None, drop=(), cut=None, garble=None):
+def write(name, header, up, down=None, drop=(), cut=None, garble=None, vref=(1.0, 1.0)):
     down = down or up
     lines = ["* " + line for line in header] + ["* written by write_cases.py"]
     for group in ORDER:
@@ -24,6 +24,7 @@ def write(name, header, up, down=None, drop=(), cut=None, garble=None):
             value = f"{table[group]:.10g}" + ("x" if key == garble else "")
             lines.append(f"{key} = {value}")
     lines += [f"ratio_{tap} = {ratio:.10g}" for tap, ratio in RATIOS.items()]
+    lines += [f"vref_ladder_off = {vref[0]:.10g}", f"vref_ladder_on = {vref[1]:.10g}"]
     text = "\n".join(lines) + "\n"
     if cut:
         text = text[:text.index(cut) + len(cut)]
@@ -50,3 +51,9 @@ write("missing_down_half", ["down_half is missing."], IDEAL, drop=("down_half",)
 write("garbled_up_b7", ["up_b7 is not a number."], IDEAL, garble="up_b7")
 write("truncated", ["Cut off in the middle of the tap ratios."], IDEAL, cut="ratio_n3 = 0.12")
 write("zero_b0", ["b0 weighs nothing in both signs."], dict(IDEAL, b0=0))
+write("reference_drop", ["Ideal weights, vref 0.32 mV lower with the ladder on: the codes below",
+                         "the 32, 64 and 128 carries widen by 32, 64 and 128 times 0.32 mV over",
+                         "0.99968 V, +0.01024, +0.02049 and +0.04097 LSB."],
+      IDEAL, vref=(1.0, 0.99968))
+write("reference_rise", ["vref higher with the ladder on than off, which no circuit here gives."],
+      IDEAL, vref=(1.0, 1.001))
