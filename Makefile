@@ -20,7 +20,7 @@ KLAYOUT       := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -
 PYTHON_EXE    ?= python3
 RULE_TOP      ?= dac_core
 
-.PHONY: all build pictures sim test pending rules rules-test measure-test crossings hold offset-draws clean
+.PHONY: all build pictures plots sim test pending rules rules-test measure-test crossings hold offset-draws clean
 
 all: build
 
@@ -53,6 +53,28 @@ pictures: $(DAC_CORE_PNG)
 $(DAC_CORE_PNG): layout/dac_core_png.py $(DAC_CORE_GDS)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/dac_core_png.py
+
+# ---- datasheet plots ---------------------------------------------------------
+# Run outside CI, about 7 minutes on 3 cores. The model runs at the three
+# process corners, and the first conversion of code 165 on transistors is run
+# once by signoff and again by the script to write its waveforms. A failing
+# row still leaves its run folder, so the plots are made either way.
+PLOTS_DIR    := build/plots
+PLOTS_VENV   := build/plots-venv
+PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
+MATPLOTLIB   := matplotlib==3.11.2
+
+plots: build $(PLOTS_PYTHON)
+	@mkdir -p $(PLOTS_DIR)
+	-signoff sim signoff/coeladder.toml model --corner tt,ss,ff -j 3 --out $(PLOTS_DIR)/model
+	-signoff sim signoff/coeladder.toml first_conversion --corner tt --at code=165 \
+	    --out $(PLOTS_DIR)/first_conversion
+	$(PLOTS_PYTHON) doc/plots/datasheet_plots.py --model $(PLOTS_DIR)/model \
+	    --first-conversion $(PLOTS_DIR)/first_conversion --code 165 --work $(PLOTS_DIR)/waves
+
+$(PLOTS_PYTHON):
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet $(MATPLOTLIB)
 
 # ---- one bench at one corner ------------------------------------------------
 sim: build
