@@ -45,14 +45,17 @@ The table below lists the findings R1 to R11 on the first plan.
      - serious
      - vref from 100 ohm or less in every bench; the model is to carry the
        source resistance.
-     - Every bench drives vref through 100 ohm. The model's DNL row is not
-       built yet (pending).
+     - Every bench drives vref through 100 ohm. The model bench takes the
+       reference step through 100 ohm from its weights run at each corner
+       (0.31 mV at tt), and its dnl row carries it. Status in section 9.
    * - R4
      - Narrow rhigh units and a weak gate switch lift the worst DNL of 200
        draws to 0.43 to 0.52 LSB.
      - serious
      - rhigh units 1 um x 108 um; gate PMOS 10 um, 0.11 % of 2 R_u at ff.
-     - ladder prints each tap's ratio to vref. Model DNL pending.
+     - ladder prints each tap's ratio to vref; the model takes the ratios
+       from its weights run at each corner, and draws each rhigh unit with
+       0.51 % sigma. dnl row, status in section 9.
    * - R5
      - Minimum regeneration pairs add about 4.5 mV at the latch, and the
        30-draw offset figure exceeds 3 mV for some seeds.
@@ -93,15 +96,18 @@ The table below lists the findings R1 to R11 on the first plan.
      - en clears every flop through its reset pin and is released through
        a two-flop synchroniser.
      - powerdown stops the clock in the cycle where en falls: 44.8 nA at
-       ff. The Icarus reset test is not built yet (pending).
+       ff. The Icarus reset test (sequencer_reset) holds en low with the
+       clock stopped and counts unknown outputs. Status in section 9.
    * - R10
      - If dl still holds the last result while the ladder runs in cycles 4
        and 5, code 15 followed by 0 V reads 15.
      - low
      - The sequencer clears dp and dl whenever sample is high, and the DAC
        gives sample priority.
-     - convert converts code 15 followed by 0 V, met. The assertion in the
-       sequencer bench is not built yet (pending).
+     - convert converts code 15 followed by 0 V, met. The sequencer bench
+       checks dp and dl at every edge while sample is high, and catches the
+       planted fault that holds dl (tests/faults/dl_held_in_sample.patch).
+       Status in section 9.
    * - R11
      - CI needs about 11,500 core-seconds, and a fault on the offset row
        takes it to 41 minutes.
@@ -159,8 +165,11 @@ specification.
        the extracted dac_core at each corner; the weights bench measures
        them now and holds the carries' DNL.
      - Row weights_carry_dnl (0.25 LSB) on the extracted core, guarded by
-       the planted layout fault. Status in section 7. The model is
-       pending.
+       the planted layout fault. The model bench takes every group's
+       weight and C0's from its own weights run on the extracted core at
+       each corner, and the planted b6 slip
+       (tests/faults/b6_unit_on_b5_line.patch) must fail its dnl row.
+       Status in section 9.
    * - S4
      - A constant-gm bias stuck near zero current after a supply ramp
        looks settled at once against its own final value.
@@ -246,7 +255,8 @@ fresh reader with the specification and that revision found V1 to V6.
        configuration, then a small step of the group's feed in both signs,
        averaged, less the drift between the base states.
      - weights bench on the extracted core, rows weights_sign and
-       weights_sum. Status in section 7.
+       weights_sum. The agreement bench converts code 128 on the model and
+       on the transistors. Status in sections 7 and 9.
    * - V2
      - The plan's allowances sum to about 15,000 core-seconds before the
        model, the fault reruns and the flow.
@@ -261,8 +271,8 @@ fresh reader with the specification and that revision found V1 to V6.
      - moderate
      - Known-answer tests (ideal coherent sine 49.9 dB within 0.2 dB, one
        code widened by 0.5 LSB).
-     - Not built yet: the measurement code comes with the model
-       (pending model_measurements, which names these tests).
+     - tests/test_meas.py on the cases of tests/cases/meas, in make test.
+       Status in section 9.
    * - V4
      - After the split the taps are no ports, so a bench that probes them
        fails on the extracted core.
@@ -282,7 +292,9 @@ fresh reader with the specification and that revision found V1 to V6.
        the release or fails a correct sequencer.
      - low
      - comp is unknown only while en is low, then driven by the model.
-     - Not built yet (pending sequencer_reset, which names this rule).
+     - sequencer_reset: comp is X while en is low and comes from the
+       model after release; every output is sampled at both edges through
+       one conversion. Status in section 9.
 
 5. Findings on the first circuit
 ================================
@@ -414,3 +426,69 @@ is named.
      - every specification row holds at six crossings; the budgets missed
        there (sampler opening, V_az window, frozen hold) are in
        doc/crossings.rst and signoff/pending.
+
+8. Findings on the model and its benches
+========================================
+
+The model, its parameter runs, the measurement code, the agreement bench
+and the planted b6 slip went to a fresh reader with the specification and
+these files alone. It ran small decks and the model on one core, and
+found the equation, its signs and every switch state in agreement with
+the circuit. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - M1
+     - With az open, ties of 1 Tohm could not hold the top plate and the
+       hold node at balance against their leakage (0.76 V at tt against
+       0.38 V), so the gain that refers the decision noise to the input
+       was 5 % (tt) to 22 % (ss) low.
+     - moderate
+     - Ties of 1 Gohm (2.8 mV off balance at tt, about 4 uV of their own
+       noise above 10 kHz). The noise deck prints the gap and
+       model_params.py refuses one above 5 mV.
+     - noise deck in the model bench at every corner: gain 6.35 at tt.
+   * - M2
+     - A measure keeps seven digits, so C0's 0.14 mV step in the weights
+       bench carried up to 0.07 % of rounding in each sign, a large share
+       of the 0.2 % weights_sign row.
+     - low
+     - Each state is measured against the first base state.
+     - weights, every corner.
+   * - M3
+     - The model drew rhigh units with 0.48 % sigma, while the kit's
+       model, with its width term and the unit's effective width of
+       0.92 um, gives 0.51 %.
+     - low
+     - 0.51 % from the kit's figures, written out in the model.
+     - model bench.
+   * - M4
+     - weights_dnl.py left out the reference step, which widens the code
+       below the 128 carry by about 0.04 LSB (the b7 trial runs with the
+       ladder off, the codes below the carry with it on).
+     - low
+     - The carries of b5 to b7 take the measured step.
+     - tests/test_weights_dnl.py case reference_drop (+0.041 LSB at the
+       128 carry, +0.020 at 64, +0.010 at 32).
+   * - M5
+     - The b6 fault's header gave the 64 carry's error as 16 LSB; it is
+       32 LSB short.
+     - low
+     - Header corrected.
+     - tests/faults/b6_unit_on_b5_line.patch.
+   * - M6
+     - The model converted the agreement levels with its noise on, while
+       the transistor transient has none.
+     - low
+     - The levels mode runs the model without noise. The eight levels are
+       converted back-to-back on both sides, as planned, so only code 2 is
+       a first conversion after enable there; the binding first-conversion
+       row stays on the first_conversion bench.
+     - agreement, every corner.
