@@ -13,17 +13,19 @@ SEQUENCER_SRC := rtl/coeladder_seq.sv benches/cosim/coeladder_seq_cosim.sv
 SEARCH_VVP    := build/sim/offset_search.vvp
 SEARCH_SRC    := benches/cosim/offset_search.sv
 DAC_CORE_GDS  := build/gds/dac_core.gds
+FLOW_ODB      := build/flow/results/ihp-sg13g2/coeladder_seq/base/6_final.odb
+FLOW_SRC      := rtl/coeladder_seq.sv $(wildcard flow/*)
 DAC_CORE_PNG  := doc/img/dac_core.png
 KLAYOUT       := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYTHON_EXE    ?= python3
 RULE_TOP      ?= dac_core
 
-.PHONY: all build pictures sim test pending rules rules-test measure-test crossings hold offset-draws clean
+.PHONY: all build flow pictures sim test pending rules rules-test measure-test crossings hold offset-draws clean
 
 all: build
 
 # ---- build ------------------------------------------------------------------
-build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(DAC_CORE_GDS)
+build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(DAC_CORE_GDS) $(FLOW_ODB)
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC)
 	@mkdir -p $(dir $@)
@@ -36,6 +38,12 @@ $(SEARCH_VVP): $(SEARCH_SRC)
 $(DAC_CORE_GDS): layout/dac_core.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/dac_core.py
+
+# ---- sequencer through ORFS -------------------------------------------------
+flow: $(FLOW_ODB)
+
+$(FLOW_ODB): $(FLOW_SRC)
+	bash flow/run.sh
 
 # ---- pictures for the docs --------------------------------------------------
 pictures: $(DAC_CORE_PNG)
