@@ -504,3 +504,50 @@ Fix
    None needed in the RTL. The planted logic fault
    (tests/faults/dl_held_in_sample.patch) removes both clears, and the
    bench then reads code 15 for code 16 after 15.
+
+7.5 Sequencer power over its share
+----------------------------------
+
+Symptom
+   OpenSTA's report_power on the first routed sequencer read 2.52 uW at
+   typical, against the 2.0 uW share of the power row (power bench, tt).
+
+Cause
+   Most of it is the 27 flip-flops' clock pins, toggling at 1 MHz every
+   cycle, and the clock tree's buf_4 cells. OpenSTA also adds each input
+   pin's default internal-power group on top of its conditional ones, so
+   the clock pins count about 2.5 times their energy in the Liberty.
+
+Fix
+   Clock-tree buffers of sg13g2_buf_2 bring it to 2.43 uW, which the power
+   bench keeps as an upper bound (total 10.12 uW against 13 uW). A Liberty
+   copy without the default groups, outside the project, read 1.57 uW.
+   Clock gating of the idle flops is not built, and the share stays listed
+   in signoff/pending.
+
+7.6 Switching activity missing from the routed netlist
+------------------------------------------------------
+
+Symptom
+   Only 24 of 535 pins took their activity from the VCD of back-to-back
+   conversions.
+
+Cause
+   The gate-level simulation dumped the top level alone, so the cell pins
+   had no activity and OpenSTA fell back to its defaults.
+
+Fix
+   The VCD holds two levels, and every pin is annotated.
+
+7.7 Clock tree's dummy load without parasitics
+----------------------------------------------
+
+Symptom
+   The sequencer_flow bench refused the routed result, with one driver
+   unannotated by the extracted parasitics.
+
+Cause
+   The clock tree's dummy load cell has no output net.
+
+Fix
+   The bench fails only on an unannotated driver that has loads.
