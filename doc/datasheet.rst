@@ -136,17 +136,18 @@ ground in the trials. It shifts every transition down by half an LSB, so
 each code is centred on its nominal level (code k on k/256 of vref) and
 the quantization error is symmetric.
 
-**Offset storage on the top plate.** During sampling the preamplifier's
-input is shorted to its own output through the auto-zero switch, and its
-other input holds the same level on a 1.6 pF capacitor, so the preamp's
-offset is stored on the top plate and cancelled in every conversion. The
+**Offset storage on the top plate.** During sampling each input of the
+preamplifier is tied to its own drain through an auto-zero switch, the
+top plate on one side and a 1.6 pF hold capacitor on the other, so the
+preamp's offset is stored on the top plate and cancelled in every
+conversion. The
 measured converter-referred offset is about 1 mV at |mean| + 3 sigma.
 
 **Gated ladder.** The ladder is 160 kohm units of rhigh, 1 x 108 um, and
 draws 3.1 uA from vref while on. A PMOS gate (10 um, 0.11 % of 2R at ff)
 turns it on only in cycles 4 and 5 (to charge C0 to n5 before az opens)
-and 9 to 13 (the b4 and ladder trials), so it costs about a third of its
-static power.
+and 9 to 13 (the b4 and ladder trials), 7 of the 16 cycles, so it costs
+less than half of its static power.
 
 **sg13_lv transmission gates at 1.2 V.** Every switch is a thin-oxide
 device on the 1.2 V supply. The input sampler and the vin legs are
@@ -205,3 +206,238 @@ third rising edge after en rises. The waveform below is one whole
 conversion of code 165 on the transistors.
 
 .. image:: img/top_plate.png
+
+5. Electrical characteristics
+=============================
+
+The figures below come from the clean-clone CI run of this revision
+(`.ci/run`, which signs off signoff/coeladder.toml and signoff/dac_core.toml;
+run folders in build/signoff/coeladder). Each is tagged by its source:
+
+- X: transistors, with dac_core from its drawn layout (capacitance
+  extracted) and the other analog cells from their schematics, the
+  sequencer co-simulated where it acts
+- S: schematics alone (the preamp's own benches)
+- M: the real-number model, with parameters from block runs on X at the
+  same corner
+- R: the sequencer's routed netlist (OpenROAD, OpenSTA)
+- L: the sequencer's RTL in Icarus with the model
+
+The table gives the worst figure over tt (1.2 V, 27 C), ss (1.08 V, -20 C,
+wcs passives) and ff (1.32 V, 85 C, bcs passives), or the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 22 22 7
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Corner, condition
+     - Source
+   * - Code error, back-to-back conversions (nine levels)
+     - 1 LSB
+     - 0 LSB
+     - tt, ss, ff
+     - X
+   * - Code error, first conversion after enable (eight levels)
+     - 1 LSB
+     - 0 LSB in all 24 runs
+     - tt, ss, ff
+     - X
+   * - Offset after auto-zero, input-referred, abs(mean) + 3 sigma
+     - 3 mV
+     - 1.04 mV (mean -0.05 mV, 30 draws)
+     - tt, mismatch
+     - X
+   * - Decision time for 1 mV after a full-scale residue
+     - 400 ns
+     - 10.3 ns
+     - ss
+     - X
+   * - Ladder tap settling to 1 mV
+     - 250 ns
+     - 127 ns (-20 C), 100 ns (85 C)
+     - ss
+     - X
+   * - DNL, worst of 200 mismatch draws
+     - 0.5 LSB
+     - 0.376 (tt), 0.344 (ss), 0.408 (ff) LSB
+     - tt, ss, ff
+     - M
+   * - INL, worst of 200 draws
+     - 0.5 LSB (stretch)
+     - 0.231 (tt), 0.204 (ss), 0.267 (ff) LSB
+     - tt, ss, ff
+     - M
+   * - SNDR, full-scale sine, worst of 200 draws
+     - 47 dB (stretch)
+     - 49.48 (tt), 49.53 (ss), 49.31 (ff) dB
+     - tt, ss, ff
+     - M
+   * - Model against transistors, eight levels
+     - 1 LSB
+     - 0 LSB
+     - tt, ss, ff
+     - M, X
+   * - Total power at 62.5 kS/s
+     - 13 uW
+     - 10.12 uW
+     - tt
+     - X, R
+   * - Powered-down current, vdda and vref
+     - 300 nA
+     - 46.3 nA
+     - ff
+     - X
+   * - Auto-zero loop phase margin
+     - 60 deg
+     - 89.6 deg
+     - ss
+     - S
+   * - Bias start-up, from power-down and a supply ramp
+     - 2 us
+     - 0.40 us
+     - ss
+     - S
+   * - Top plate, lowest and below vdda
+     - -0.1 V, 0 V
+     - -0.046 V, 0.394 V
+     - ss
+     - X
+   * - Sequencer route violations
+     - 0
+     - 0
+     - flow
+     - R
+   * - Sequencer setup and hold slack, 5 % derate
+     - 0 ns
+     - 19.63 ns, 0.131 ns
+     - slow, fast
+     - R
+   * - Sequencer bench failures, unknown outputs after reset
+     - 0
+     - 0, 0
+     - logic
+     - L
+
+The DNL and INL are the static transfer's, from a noise-free ramp of 64
+points a code. The SNDR carries the comparator noise, which is an
+estimate from .noise because ngspice has no periodic noise analysis and
+its devices are silent in a transient. The table below gives that
+estimate, input-referred, from the model bench's noise run at each
+corner. The frozen part is the noise of the top plate less the hold node
+with az closed, over 10 kHz to 10 GHz, and the decision part the preamp's
+output noise over the same band divided by its gain. The latch's own
+noise, divided by the preamp's gain, is not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Noise estimate (M, from .noise on X)
+     - tt
+     - ss
+     - ff
+   * - Frozen at az opening, rms
+     - 177 uV
+     - 153 uV
+     - 198 uV
+   * - At each decision, rms
+     - 219 uV
+     - 188 uV
+     - 271 uV
+   * - Comparator offset after auto-zero, no mismatch
+     - -86 uV
+     - 55 uV
+     - -164 uV
+
+.. image:: img/dnl_inl.png
+
+.. image:: img/spectrum.png
+
+The DNL peaks at the 128 carry, where the eight b7 units meet the other
+eight. Its systematic part, from the measured group weights and the
+reference step, is 0.028 to 0.083 LSB (weights bench, X), and the rest is
+unit mismatch (0.14 % per cmim unit and 0.51 % per rhigh unit, the kit's
+figures).
+
+6. Power
+========
+
+The power below is the average over four back-to-back conversions of a
+slow input ramp at tt, 1.2 V and 27 C (power bench of the CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - Power
+     - Source
+   * - Analog supply (sampler, drivers, preamp, latch)
+     - 6.23 uW
+     - X, transient
+   * - Reference (ladder while gated on, array charge)
+     - 1.46 uW
+     - X, transient
+   * - Sequencer
+     - 2.43 uW
+     - R, OpenSTA report_power with activity from 12 back-to-back
+       conversions of the routed netlist with the model
+   * - Total
+     - 10.12 uW
+     -
+
+The sequencer figure is an upper bound. OpenSTA counts each flip-flop
+clock pin's default internal-power group on top of its conditional ones,
+and without those groups the same activity reads 1.57 uW. Powered down,
+the analog supply and reference draw 46.3 nA at ff, 1.32 V and 85 C.
+
+7. Layout
+=========
+
+dac_core is drawn by layout/dac_core.py with the kit's PCells. The 21
+units sit common-centroid in the inner 5 x 5 of a 7 x 7 array on a
+13.6 um pitch, inside a ring of dummies. Each unit leaves for the switch
+row on its own Metal4 line under a vssa Metal5 mesh, and the top plate is
+joined by TopMetal2 straps. The ladder's 16 equal rhigh units stand beside
+the array and the bottom-plate switches form one row below it. The cell is
+131.2 x 135.1 um, with 0 DRC errors and an LVS match (signoff/dac_core.toml,
+CI run). The sequencer, through the stock sg13g2_stdcell flow, is 160 cells
+on a 110.3 x 110.3 um die.
+
+.. image:: img/dac_core.png
+
+8. Verification
+===============
+
+Every figure of section 5 is held by a row of signoff/coeladder.toml,
+which runs each bench at tt, ss and ff on every landing. Four planted
+faults are run as patches on a copy and each is caught in the CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Fault
+     - Row
+     - Reading
+   * - Start-up injector left out of the preamp bias
+     - bias_startup
+     - 7.38 us at ss
+   * - b7 top plates drawn over their bottom-plate rims
+     - weights_carry_dnl
+     - 0.47 to 0.62 LSB
+   * - One b6 unit wired to the b5 line
+     - dnl
+     - 16.2 to 16.3 LSB
+   * - dl no longer cleared at cycle 0 and at the park
+     - sequencer_bench
+     - 18,335 failures
+
+The items still open are listed in signoff/pending: block budgets missed
+at the crossings of the operating ranges (doc/crossings.rst), the
+sequencer's 2.0 uW share of the power, measurement code of several
+benches without its own tests, and the ladder's use as a calibration DAC
+toward 10 bits, which is not built.

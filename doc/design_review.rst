@@ -492,3 +492,46 @@ the circuit. Its findings follow.
        a first conversion after enable there; the binding first-conversion
        row stays on the first_conversion bench.
      - agreement, every corner.
+
+9. Status after the model, the sequencer and the flow
+=====================================================
+
+The figures below come from the clean-clone CI run of this revision, with
+dac_core extracted and the other cells from their schematics, the model
+taking its parameters from those transistors at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - ID
+     - Run
+     - Figure
+   * - S3, R3, R4
+     - model, tt, ss and ff
+     - worst DNL of 200 draws 0.376, 0.344 and 0.408 LSB (0.5 LSB row),
+       at the 128 carry; the reference step through 100 ohm is 0.22 to
+       0.48 mV and widens the code below the 224 carry by about 0.07 LSB.
+       The b6 unit on the b5 line reads 16.2 to 16.3 LSB and is caught.
+   * - V1
+     - agreement, tt, ss and ff; weights
+     - every one of the eight levels, code 128 among them, converts to
+       the same code on the model and on the transistors (0 LSB);
+       weights_sign 0.031 %, weights_sum 0.009 %, carry DNL 0.028 to
+       0.083 LSB with the reference step (M2, M4).
+   * - V3
+     - make test
+     - tests/test_meas.py 98 passed, tests/test_weights_dnl.py 27 passed.
+   * - R9, V6
+     - sequencer_reset
+     - 0 unknown outputs, with the clock stopped while en is low and comp
+       unknown until release.
+   * - R10
+     - sequencer
+     - 0 failures over 582 conversions and 34 power-downs; the planted
+       fault that holds dl reads 18,335.
+   * - V2, R11
+     - the whole CI run
+     - 26.5 minutes on 8 cores, 8,264 s of user and system time (a
+       12,000 core-second budget); agreement 1,730 s, model 477 s, the
+       four fault reruns 1,497 s.

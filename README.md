@@ -37,7 +37,8 @@ The cells are hand-written ngspice subcircuits, one block a file.
 | preamp | cells/preamp.spice | PMOS pair, rhigh loads, constant-gm bias with start-up, T-switch auto-zero, hold capacitor |
 | latch | cells/latch.spice | PMOS-input StrongARM, NOR hold latch, local clock gating |
 | coeladder_analog | cells/coeladder_analog.spice | the five cells and the estimated wire loads between them |
-| coeladder_seq | rtl/coeladder_seq.sv | 16-cycle sequencer, co-simulated in ngspice through d_cosim |
+| coeladder_seq | rtl/coeladder_seq.sv | 16-cycle sequencer, co-simulated in ngspice through d_cosim, and taken through the stock OpenROAD flow by flow/run.sh |
+| coeladder_analog_model | model/coeladder_analog_model.sv | real-number model of the analog top for the chip's simulations |
 
 ## 2. DAC core layout
 
@@ -58,86 +59,112 @@ netlist (capacitance) in every converter bench.
 
 ## 3. Results
 
-The table below gives the figures of the `.ci/run` of this revision on a
-clean clone. Every converter figure comes from the extracted dac_core with
-the other cells from their schematics (the sign-off command prints these
-as "met on the schematic", since not every cell is drawn). The sequencer is
-co-simulated in convert, first_conversion, powerdown and power.
+The datasheet (doc/datasheet.rst) gives the design choices, timing,
+power and plots. The table below gives the figures of the `.ci/run` of
+this revision on a clean clone. Converter figures come from the
+transistors with dac_core extracted from its layout and the other cells
+from their schematics (the sign-off command prints these as "met on the
+schematic", since not every cell is drawn), model figures from the
+real-number model with parameters measured on those transistors at the
+same corner, and sequencer figures from its routed netlist or its RTL.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| convert_typical | 1 LSB | 0 LSB | tt | convert |
-| convert_corners | 1 LSB | 0 LSB at every corner | tt, ss, ff | convert |
-| first_conversion | 1 LSB | 0 LSB in all 24 runs | tt, ss, ff, 8 codes | first_conversion |
-| offset | 3 mV | 1.04 mV (mean -0.05 mV, sigma 0.33 mV) | tt, 30 draws | offset |
-| resolve | 400 ns | 10.3 ns | ss | resolve |
-| ladder_settle | 250 ns | 127 ns (-20 C), 100 ns (85 C) | ss | ladder |
-| powerdown | 300 nA | 46.3 nA, clock stopped and running | ff | powerdown |
-| autozero_pm | 60 deg | 89.6 to 95.8 deg | tt, ss, ff | autozero |
-| bias_startup | 2 us | 0.13 to 0.40 us | tt, ss, ff | startup |
-| power | 13 uW | not met yet: analog and reference 7.69 uW (6.23 analog, 1.46 reference), sequencer not routed | tt | power |
-| weights_carry_dnl (project) | 0.25 LSB | 0.025 LSB | tt, ss, ff | weights |
-| weights_sign, weights_sum (project) | 0.2 %, 0.1 % | 0.087 %, 0.012 % | tt, ss, ff | weights |
-| sampler_resistance (project) | 20 kohm | 1.81 kohm | tt, ss, ff | sampler |
-| sampler_opening (project) | 5 to 15 ns | 5.8 to 12.1 ns | tt, ss, ff | sampler |
-| break_before_make (project) | above 0 ns | 0.44 ns | tt, ss, ff | dac_drive |
-| autozero_level (project) | 0.30 to 0.43 V | 0.321 to 0.418 V | tt, ss, ff | vaz |
-| top_plate_conversion (project) | 0.1 LSB | 0.045 LSB | ff, codes 2 and 253 | hold |
-| top-plate range (project, four rows) | -0.1 V to vdda | -0.046 V lowest, 0.39 V or more below vdda | tt, ss, ff | convert, first_conversion |
+| Row | Limit | Figure | Corner | Bench | Source |
+|---|---|---|---|---|---|
+| convert_typical | 1 LSB | 0 LSB | tt | convert | extracted core |
+| convert_corners | 1 LSB | 0 LSB at every corner | tt, ss, ff | convert | extracted core |
+| first_conversion | 1 LSB | 0 LSB in all 24 runs | tt, ss, ff, 8 codes | first_conversion | extracted core |
+| offset | 3 mV | 1.04 mV (mean -0.05 mV) | tt, 30 draws | offset | extracted core |
+| resolve | 400 ns | 10.3 ns | ss | resolve | extracted core |
+| ladder_settle | 250 ns | 127 ns (-20 C), 100 ns (85 C) | ss | ladder | extracted core |
+| dnl | 0.5 LSB | 0.408 LSB (0.376 tt, 0.344 ss) | ff | model | model |
+| inl (stretch) | 0.5 LSB | 0.267 LSB | ff | model | model |
+| sndr (stretch) | 47 dB | 49.31 dB | ff | model | model, noise from .noise |
+| model_agreement | 1 LSB | 0 LSB | tt, ss, ff | agreement | model and extracted core |
+| power | 13 uW | 10.12 uW (analog 6.23, reference 1.46, sequencer 2.43) | tt | power | extracted core, routed sequencer |
+| powerdown | 300 nA | 46.3 nA | ff | powerdown | extracted core |
+| autozero_pm | 60 deg | 89.6 to 95.8 deg | tt, ss, ff | autozero | schematic |
+| bias_startup | 2 us | 0.13 to 0.40 us | tt, ss, ff | startup | schematic |
+| sequencer_bench | 0 | 0 failures | - | sequencer | RTL and model |
+| sequencer_reset | 0 | 0 unknown outputs | - | sequencer_reset | RTL and model |
+| sequencer_route | 0 | 0 violations | - | sequencer_flow | routed netlist |
+| sequencer_setup, sequencer_hold | 0 ns | 19.63 ns, 0.131 ns | slow, fast, 5 % derate | sequencer_flow | routed netlist |
+| weights_carry_dnl (project) | 0.25 LSB | 0.083 LSB | ff | weights | extracted core |
+| weights_sign, weights_sum (project) | 0.2 %, 0.1 % | 0.031 %, 0.009 % | tt, ss, ff | weights | extracted core |
+| sampler_resistance (project) | 20 kohm | 1.81 kohm | ss | sampler | extracted core |
+| sampler_opening (project) | 5 to 15 ns | 5.8 to 12.1 ns | tt, ss, ff | sampler | extracted core |
+| break_before_make (project) | above 0 ns | 0.44 ns | ff | dac_drive | extracted core |
+| autozero_level (project) | 0.30 to 0.43 V | 0.321 to 0.418 V | tt, ss, ff | vaz | schematic |
+| top_plate_conversion (project) | 0.1 LSB | 0.045 LSB | ff, codes 2 and 253 | hold | extracted core |
+| top-plate range (project, four rows) | -0.1 V to vdda | -0.046 V lowest, 0.394 V or more below vdda | ss | convert, first_conversion | extracted core |
 
-Both planted faults are caught in that run: the missing start-up injector
-reads 7.38 us at ss on bias_startup, and the b7 top plates drawn over their
-rims read 0.44 to 0.55 LSB on weights_carry_dnl. `signoff/dac_core.toml`
-ends in SIGNOFF PASS (DRC 0, LVS 67 devices and 35 ports, ladder 127 ns at
-ss). The blocks at the crossings of the operating ranges are in
-doc/crossings.rst, the review in doc/design_review.rst and the failures
-met in doc/design_notes.rst.
+All four planted faults are caught in that run: the missing start-up
+injector reads 7.38 us on bias_startup, the b7 top plates drawn over their
+rims 0.47 to 0.62 LSB on weights_carry_dnl, one b6 unit wired to the b5
+line 16.3 LSB on dnl, and dl held through sampling 18,335 failures on
+sequencer_bench. Both configurations end in SIGNOFF PASS;
+`signoff/dac_core.toml` gives DRC 0, LVS 67 devices and 35 ports and the
+ladder at 127 ns at ss. The blocks at the crossings of the operating
+ranges are in doc/crossings.rst, the review in doc/design_review.rst and
+the failures met in doc/design_notes.rst.
 
-The run took 19.0 minutes on 8 cores and 6,590 s of user time. The
-single-thread simulations, read from their run folders, add up as below
-(core-seconds).
+The run took 26.5 minutes on 8 cores and 8,264 s of user and system time,
+against a budget of 30 minutes and 12,000 core-seconds. The single-thread
+runs, read from their run folders, add up as below (seconds).
 
-| Bench | Runs | Core-seconds |
+| Bench | Runs | Seconds |
 |---|---|---|
-| convert | 3 | 2,149 |
-| first_conversion | 24 | 2,091 |
-| power | 1 | 409 |
-| offset | 30 | 361 |
-| faults (weights at three corners on the faulty core, start-up) | 6 | 347 |
-| weights | 3 | 311 |
-| powerdown | 1 | 174 |
-| ladder (coeladder.toml and dac_core.toml) | 4 | 287 |
-| hold | 2 | 129 |
-| dac_drive, sampler, resolve | 7 | 243 |
-| startup, vaz, autozero | 9 | 21 |
+| agreement (block runs and one transient of eight conversions) | 3 | 1,730 |
+| convert | 3 | 1,661 |
+| first_conversion | 24 | 1,517 |
+| model (block runs and 200 draws) | 3 | 477 |
+| power | 1 | 336 |
+| offset | 30 | 284 |
+| weights | 3 | 272 |
+| powerdown | 1 | 139 |
+| ladder, hold, dac_drive, sampler, resolve | 12 | 450 |
+| startup, vaz, autozero, sequencer, sequencer_reset, sequencer_flow | 12 | 17 |
+| faults: b6 on the b5 line (rebuild, model at three corners) | 7 | 810 |
+| faults: b7 over its rims (rebuild, weights at three corners) | 11 | 487 |
+| faults: dl held (rebuild, sequencer bench) | 4 | 178 |
+| faults: start-up injector missing | 5 | 22 |
 
-Rows without a figure have no bench yet. They stand in `signoff/pending`
-with their reasons, as do the budgets missed at the crossings and every
-part not built yet.
+The build before the sign-off takes the sequencer through the flow in
+about 85 CPU-seconds. What stays open is in `signoff/pending`: block
+budgets missed at the crossings, the sequencer's 2.0 uW share of the
+power (2.43 uW from OpenSTA, an upper bound), measurement code of several
+benches without known-answer tests, and the calibration mode, which is not
+built.
 
 ## 4. Use
 
 Two commands set up and run everything on a fresh machine of this kind.
-The first runs nine back-to-back conversions at typical; the second signs
-off every configuration in `signoff/` and prints the pending list.
+The first runs nine back-to-back conversions at typical; the second builds
+everything, signs off every configuration in `signoff/` and prints the
+pending list.
 
     make sim
     make test
 
 `make sim BENCH=resolve CORNER=ss` runs one bench at one corner.
 
-`make test` first runs the project's own tests: the layout rule scripts
-on their drawn cases (`make rules-test`) and on the drawn core
-(`make rules`), which measure LU.b and the wide-line spacing rules M1.e,
-M1.f, Mn.e, Mn.f and TM2.bR as a second reading beside the sign-off DRC,
-and the known-answer tests of the benches' own measurements
-(`make measure-test`). Longer runs stay outside CI, and their results are
-recorded in doc/crossings.rst: `make crossings` runs every cell's shortest
-bench at six crossings of the ranges, `make hold` the top-plate hold alone,
-and `make offset-draws` the offset over 200 draws.
+`make build` writes the sequencer's co-simulation image, the model's
+Verilator build, the drawn core's GDS and the routed sequencer
+(`make flow`, through ORFS in `$FLOW_HOME`) into build/. `make test` first
+runs the project's own tests: the layout rule scripts on their drawn
+cases (`make rules-test`) and on the drawn core (`make rules`), which
+measure LU.b and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and
+TM2.bR as a second reading beside the sign-off DRC, and the known-answer
+tests of the measurement code (`make measure-test`: DNL, INL and SNDR,
+the weight arithmetic and the offset search). Longer runs stay outside
+CI, and their results are recorded in doc/crossings.rst: `make crossings`
+runs every cell's shortest bench at six crossings of the ranges,
+`make hold` the top-plate hold alone, and `make offset-draws` the offset
+over 200 draws. `make plots` runs the model and one first conversion and
+remakes the datasheet's plots (it installs matplotlib from PyPI into
+build/plots-venv); `make pictures` draws the core's picture.
 
 The project needs `signoff`, the sign-off command installed on this
-machine, with ngspice 45, Icarus Verilog, KLayout with its Python module
-and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list, which is the state of the work now.
+machine, with ngspice 45, Icarus Verilog, Verilator, KLayout with its
+Python module, OpenROAD with OpenSTA and Yosys, ORFS in `$FLOW_HOME`,
+numpy for python3 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run`
+ends with one verdict line, and only `SIGNOFF PASS` is signed off.
