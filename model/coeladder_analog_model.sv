@@ -64,7 +64,7 @@ module coeladder_analog_model (
     real ref_source_ohm;                // vref source resistance
     real offset_v;                      // comparator offset after auto-zero, input-referred
     real noise_decision_v;              // decision noise, input-referred, from .noise
-    real noise_frozen_v;                // noise frozen on the top plate at az fall, from .noise
+    real noise_frozen_v;                // noise frozen at az fall, input-referred, from .noise
     real resolve_ns;                    // strobe to comp
 
     // ---- this draw ---------------------------------------------------------
