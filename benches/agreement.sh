@@ -10,18 +10,8 @@ model_parameters
 codes=(2 37 73 110 128 165 201 253)
 
 # ---- transistors ------------------------------------------------------------
-ln -sf "$root/build/sim/coeladder_seq.vvp" "$run/coeladder_seq.vvp"
-sed 's|\$ROOT/build/sim/coeladder_seq.vvp|./coeladder_seq.vvp|' \
-    "$root/benches/sequencer_fixture.spice" > "$run/sequencer_fixture.spice"
-grep -v -i '^\.include' "$root/cells/coeladder_analog.spice" > "$run/coeladder_analog_top.spice"
-cp "$root/benches/converter.spice" "$run/"
-{
-    sed -n 1p "$root/benches/agreement.sp"
-    cat "$SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    sed 1d "$root/benches/agreement.sp"
-} > "$run/agreement.sp"
+converter_files
+deck agreement
 simulate agreement || { echo "agreement.sh: the transistor run failed"; exit 1; }
 
 # ---- model ------------------------------------------------------------------

@@ -21,8 +21,10 @@ export OPENBLAS_NUM_THREADS=1
 python3 -m meas.linearity "$run/ramp.codes" --table "$run/linearity.csv"
 python3 -m meas.spectrum "$run/sine.codes" --table "$run/spectrum.csv"
 
-awk '$1 == "noise_frozen_v"   { printf "noise_frozen_uv = %.4g\n", 1e6 * $2 }
+awk -v vref="${SIGNOFF_VREF:-1.0}" '
+     $1 == "noise_frozen_v"   { printf "noise_frozen_uv = %.4g\n", 1e6 * $2 }
      $1 == "noise_decision_v" { printf "noise_decision_uv = %.4g\n", 1e6 * $2 }
      $1 == "offset_v"         { printf "offset_uv = %.4g\n", 1e6 * $2 }
      $1 == "ladder_load_s"    { load = $2 }
-     END { printf "ref_step_mv = %.4g\n", 1e3 * 100 * load * 1.0 }' "$run/model.params"
+     $1 == "ref_source_ohm"   { source = $2 }
+     END { printf "ref_step_mv = %.4g\n", 1e3 * source * load * vref }' "$run/model.params"

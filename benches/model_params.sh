@@ -6,35 +6,7 @@
 # the weights, offset and noise decks at the corner of the run on the cells
 # that signoff supplies, and writes $SIGNOFF_DIR/model.params.
 
-root=$PWD
-run=$SIGNOFF_DIR
-
-# ---- deck assembly ----------------------------------------------------------
-# The deck's title line, signoff's header and cells, then the deck less its
-# own cell includes. ngspice lowers the case of a d_cosim path, so a
-# co-simulated module is linked into the run folder.
-deck() {
-    local name=$1
-    {
-        sed -n 1p "$root/benches/$name.sp"
-        cat "$SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-        sed 1d "$root/benches/$name.sp" \
-            | grep -v -i '^\.include cells/' \
-            | sed -e 's|^\.include benches/|.include |' \
-                  -e 's|\$ROOT/build/sim/offset_search.vvp|./offset_search.vvp|'
-    } > "$run/$name.sp"
-}
-
-simulate() {
-    local name=$1
-    ( cd "$run" && ngspice -b "$name.sp" > "$name.log" 2>&1 ) || { tail -20 "$run/$name.log"; return 1; }
-    if grep -E -q '^(Error|ERROR)|error:|Timestep too small|aborted' "$run/$name.log"; then
-        grep -E '^(Error|ERROR)|error:|Timestep too small|aborted' "$run/$name.log" | head -5
-        return 1
-    fi
-}
+source benches/command_deck.sh
 
 model_parameters() {
     ln -sf "$root/build/sim/offset_search.vvp" "$run/offset_search.vvp"
