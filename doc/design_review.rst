@@ -532,6 +532,6 @@ taking its parameters from those transistors at each corner.
        fault that holds dl reads 18,335.
    * - V2, R11
      - the whole CI run
-     - 26.5 minutes on 8 cores, 8,264 s of user and system time (a
-       12,000 core-second budget); agreement 1,730 s, model 477 s, the
-       four fault reruns 1,497 s.
+     - 29.0 minutes on 8 cores, 8,643 s of user and system time (a
+       12,000 core-second budget); agreement 1,949 s, model 442 s, the
+       four fault reruns 1,629 s.

@@ -107,26 +107,29 @@ ladder at 127 ns at ss. The blocks at the crossings of the operating
 ranges are in doc/crossings.rst, the review in doc/design_review.rst and
 the failures met in doc/design_notes.rst.
 
-The run took 26.5 minutes on 8 cores and 8,264 s of user and system time,
-against a budget of 30 minutes and 12,000 core-seconds. The single-thread
-runs, read from their run folders, add up as below (seconds).
+The run took 29.0 minutes on 8 cores and 8,643 s of user and system time,
+against a budget of 30 minutes and 12,000 core-seconds (an earlier
+clean-clone run of the same circuit, before the command benches shared
+their deck assembly, took 26.5 minutes and 8,264 s with the same figures).
+The single-thread runs, read from their run folders, add up as below
+(seconds).
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| agreement (block runs and one transient of eight conversions) | 3 | 1,730 |
-| convert | 3 | 1,661 |
-| first_conversion | 24 | 1,517 |
-| model (block runs and 200 draws) | 3 | 477 |
-| power | 1 | 336 |
-| offset | 30 | 284 |
-| weights | 3 | 272 |
-| powerdown | 1 | 139 |
-| ladder, hold, dac_drive, sampler, resolve | 12 | 450 |
-| startup, vaz, autozero, sequencer, sequencer_reset, sequencer_flow | 12 | 17 |
-| faults: b6 on the b5 line (rebuild, model at three corners) | 7 | 810 |
-| faults: b7 over its rims (rebuild, weights at three corners) | 11 | 487 |
-| faults: dl held (rebuild, sequencer bench) | 4 | 178 |
-| faults: start-up injector missing | 5 | 22 |
+| agreement (block runs and one transient of eight conversions) | 3 | 1,949 |
+| convert | 3 | 1,670 |
+| first_conversion | 24 | 1,597 |
+| model (block runs and 200 draws) | 3 | 442 |
+| power | 1 | 326 |
+| offset | 30 | 280 |
+| weights | 3 | 279 |
+| powerdown | 1 | 123 |
+| ladder, hold, dac_drive, sampler, resolve | 12 | 440 |
+| startup, vaz, autozero, sequencer, sequencer_reset, sequencer_flow | 12 | 15 |
+| faults: b6 on the b5 line (rebuild, model at three corners) | 7 | 875 |
+| faults: b7 over its rims (rebuild, weights at three corners) | 11 | 526 |
+| faults: dl held (rebuild, sequencer bench) | 4 | 200 |
+| faults: start-up injector missing | 5 | 28 |
 
 The build before the sign-off takes the sequencer through the flow in
 about 85 CPU-seconds. What stays open is in `signoff/pending`: block
