@@ -35,8 +35,8 @@ xw_top       top       vssa  cparasitic c=15f    $ array edge to preamp gate, 80
 xw_vin_bus   vin_bus   vssa  cparasitic c=15f    $ sampler to the array edge, 80 um
 xw_vin       vin       vssa  cparasitic c=10f    $ pad side of the sampler
 xw_vref      vref      vssa  cparasitic c=10f    $ pin to the array edge, 50 um
-xw_op        op        vssa  cparasitic c=4f     $ preamp to latch, 20 um
-xw_on        on        vssa  cparasitic c=4f
+xw_op        op        vssa  cparasitic c=14f    $ preamp to latch, 20 um, and latch input routing
+xw_on        on        vssa  cparasitic c=14f
 xw_comp      comp      vssa  cparasitic c=10f    $ to the sequencer edge, 50 um
 xw_clk       clk       vssa  cparasitic c=8f
 xw_sample    sample    vssa  cparasitic c=15f    $ sampler and every group driver

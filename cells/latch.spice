@@ -61,10 +61,4 @@ xl2_nb  qb       q        vssa   vssa sg13_lv_nmos w=0.15u l=0.13u
 xo_p    comp     qb       vdda   vdda sg13_lv_pmos w=0.6u  l=0.13u  $ buf_1 input and 10 fF of wire, 0.2 ns edge at tt
 xo_n    comp     qb       vssa   vssa sg13_lv_nmos w=0.3u  l=0.13u
 
-* ---- estimated wire loads ----------------------------------------------------
-xw_rst  rst      vssa     cparasitic c=3f                           $ across the core to tail and resets, 25 um
-xw_tail tail     vssa     cparasitic c=2f                           $ between the two 10 um pair halves
-xw_outp outp     vssa     cparasitic c=1f                           $ to the hold latch, 10 um
-xw_outn outn     vssa     cparasitic c=1f
-
 .ends latch

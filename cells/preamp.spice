@@ -27,7 +27,6 @@ xmp1   vbn   vbp  vdda vdda sg13_lv_pmos w=2u  l=4u            $ 0.5 uA, moderat
 xmp2   vbp   vbp  vdda vdda sg13_lv_pmos w=2u  l=4u
 xmpdp  vbp   en   vdda vdda sg13_lv_pmos w=0.6u l=0.13u        $ power-down: mirrors and tail off
 xmpdn  vbn   enb  vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xcbp   vbp   vssa           cparasitic c=5f                    $ vbp line to the tail
 
 * ---- start-up ----------------------------------------------------------------
 * sup starts low (reset in power-down, held by xcsu through a supply ramp) and
@@ -47,8 +46,6 @@ xrla   op    vssa vssa      rhigh w=1u l=127u                  $ 180 k: V_az = I
 xrlb   on    vssa vssa      rhigh w=1u l=127u
 xmcla  op    op   on   vssa sg13_lv_nmos w=1u l=1u             $ clamps op - on near 0.3 V, idle at balance
 xmclb  on    on   op   vssa sg13_lv_nmos w=1u l=1u
-xcop   op    vssa           cparasitic c=10f                   $ wire to the latch
-xcon   on    vssa           cparasitic c=10f
 
 * ---- auto-zero switches and hold -------------------------------------------
 * Thick-oxide switches: a longer thin-oxide channel leaks more in this kit
@@ -65,6 +62,5 @@ xsb1   hold  azs  midb vssa sg13_hv_nmos w=2u l=0.45u
 xsb2   midb  azs  on   vssa sg13_hv_nmos w=2u l=0.45u
 xsbt   midb  aztie vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xch    hold  vssa           cap_cmim w=32.6u l=32.6u           $ 1.60 pF: 21 units plus top-plate wiring
-xchw   hold  vssa           cparasitic c=5f
 
 .ends preamp
