@@ -22,7 +22,7 @@ KLAYOUT       := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -
 PYTHON_EXE    ?= python3
 RULE_TOP      ?= dac_core
 
-.PHONY: all build flow pictures plots sim test pending rules rules-test measure-test crossings hold offset-draws clean
+.PHONY: all build flow pictures plots sim test pending rules rules-test measure-test bench-test crossings hold offset-draws clean
 
 all: build
 
@@ -94,6 +94,7 @@ test: build
 	$(MAKE) --no-print-directory rules-test || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory measure-test || status=1; \
+	$(MAKE) --no-print-directory bench-test || status=1; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -149,7 +150,13 @@ measure-test: build
 	python3 tests/test_weights_dnl.py || status=1; \
 	python3 tests/test_offset_bench.py || status=1; \
 	python3 tests/test_meas.py || status=1; \
+	python3 tests/test_sequence_agreement.py || status=1; \
 	exit $$status
+
+# Benches run on copies of the project with planted slips: the output word,
+# the ladder's stuck switch and drift, and a slowed preamp in resolve.
+bench-test: build
+	python3 tests/test_bench_answers.py
 
 # ---- longer runs outside CI -------------------------------------------------
 # 200 mismatch draws of the offset at typical, against the row's 30.

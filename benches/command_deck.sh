@@ -11,9 +11,9 @@ run=$SIGNOFF_DIR
 
 # ---- deck assembly ----------------------------------------------------------
 # The deck's title line, signoff's header and cells, then the deck less its
-# own cell includes.
+# own cell includes, in the run folder or the one given.
 deck() {
-    local name=$1
+    local name=$1 dir=${2:-$run}
     {
         sed -n 1p "$root/benches/$name.sp"
         cat "$SIGNOFF_HEADER"
@@ -23,26 +23,73 @@ deck() {
             | grep -v -i '^\.include cells/' \
             | sed -e 's|^\.include benches/|.include |' \
                   -e 's|\$ROOT/build/sim/offset_search.vvp|./offset_search.vvp|'
-    } > "$run/$name.sp"
+    } > "$dir/$name.sp"
 }
 
 # ---- whole-converter includes -------------------------------------------------
 # The sequencer fixture, the analog top without its cell includes, the
 # supplies and the converter harness, beside the deck.
 converter_files() {
-    ln -sf "$root/build/sim/coeladder_seq.vvp" "$run/coeladder_seq.vvp"
+    local dir=${1:-$run}
+    ln -sf "$root/build/sim/coeladder_seq.vvp" "$dir/coeladder_seq.vvp"
     sed 's|\$ROOT/build/sim/coeladder_seq.vvp|./coeladder_seq.vvp|' \
-        "$root/benches/sequencer_fixture.spice" > "$run/sequencer_fixture.spice"
-    grep -v -i '^\.include' "$root/cells/coeladder_analog.spice" > "$run/coeladder_analog_top.spice"
-    cp "$root/benches/supplies.spice" "$root/benches/converter.spice" "$run/"
+        "$root/benches/sequencer_fixture.spice" > "$dir/sequencer_fixture.spice"
+    grep -v -i '^\.include' "$root/cells/coeladder_analog.spice" > "$dir/coeladder_analog_top.spice"
+    cp "$root/benches/supplies.spice" "$root/benches/converter.spice" "$root/benches/output_word.spice" "$dir/"
 }
 
 # ---- run ----------------------------------------------------------------------
 simulate() {
-    local name=$1
-    ( cd "$run" && ngspice -b "$name.sp" > "$name.log" 2>&1 ) || { tail -20 "$run/$name.log"; return 1; }
-    if grep -E -q '^(Error|ERROR)|error:|Timestep too small|aborted' "$run/$name.log"; then
-        grep -E '^(Error|ERROR)|error:|Timestep too small|aborted' "$run/$name.log" | head -5
+    local name=$1 dir=${2:-$run}
+    ( cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1 ) || { tail -20 "$dir/$name.log"; return 1; }
+    if grep -E -q '^(Error|ERROR)|error:|Timestep too small|aborted' "$dir/$name.log"; then
+        grep -E '^(Error|ERROR)|error:|Timestep too small|aborted' "$dir/$name.log" | head -5
         return 1
     fi
+}
+
+# ---- back-to-back conversions in parts ------------------------------------------
+# The level list (in LSB of vref/256) is cut into parts at each "/". Each
+# part converts its levels back-to-back from power-down in a folder of its
+# own, and the parts run side by side, so that no simulation of a long
+# sequence holds up the sign-off alone. sequence.py then reads the words
+# of every part in the list's order.
+sequence() {
+    local part=0 dir pids=() status=0 part_levels=()
+    local -a all=("$@" /)
+    for token in "${all[@]}"; do
+        if [ "$token" != / ]; then
+            part_levels+=("$token")
+            continue
+        fi
+        [ ${#part_levels[@]} -ge 1 ] && [ ${#part_levels[@]} -le 4 ] \
+            || { echo "command_deck.sh: a part holds ${#part_levels[@]} levels, not 1 to 4"; return 1; }
+        dir="$run/part$part"
+        mkdir -p "$dir"
+        converter_files "$dir"
+        deck sequence "$dir"
+        levels_include "${part_levels[@]}" > "$dir/levels.spice"
+        simulate sequence "$dir" &
+        pids+=($!)
+        part=$((part + 1))
+        part_levels=()
+    done
+    for pid in "${pids[@]}"; do
+        wait "$pid" || status=1
+    done
+    [ $status -eq 0 ] || { echo "command_deck.sh: a part of the sequence failed"; return 1; }
+    python3 "$root/benches/sequence.py" "$run" "$@"
+}
+
+# count, then level0 to level3, the last level repeated
+levels_include() {
+    local count=$# last=${!#} index=0
+    echo ".param count=$count"
+    for level in "$@"; do
+        echo ".param level$index=$level"
+        index=$((index + 1))
+    done
+    for ((; index < 4; index++)); do
+        echo ".param level$index=$last"
+    done
 }

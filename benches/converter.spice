@@ -16,6 +16,4 @@ xadc vin vref clk sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
 +    comp vdda 0  coeladder_analog
 
 * ---- output word ---------------------------------------------------------
-bcode word 0 V = 128*u(v(dout7)-0.5*vdd) + 64*u(v(dout6)-0.5*vdd) + 32*u(v(dout5)-0.5*vdd)
-+              + 16*u(v(dout4)-0.5*vdd) +  8*u(v(dout3)-0.5*vdd) +  4*u(v(dout2)-0.5*vdd)
-+              +  2*u(v(dout1)-0.5*vdd) +      u(v(dout0)-0.5*vdd)
+.include output_word.spice

@@ -74,52 +74,74 @@ let e4 = v(xdut.n4)
 let e5 = v(xdut.n5)
 
 * ---- tap ratios --------------------------------------------------------------------
-* taken at 9.99 us: ladder on and settled, no unit on a tap
+* taken at 9.99 us: ladder on and settled, no unit on a tap. Each tap is held
+* to its own R-2R value within 1 %.
 let iref = floor((9.99u - t[0]) / dt + 0.5)
 let vr = v(vref)[iref]
-let r1 = e1[iref] / vr
-let r2 = e2[iref] / vr
-let r3 = e3[iref] / vr
-let r4 = e4[iref] / vr
-let r5 = e5[iref] / vr
+let s1 = e1[iref]
+let s2 = e2[iref]
+let s3 = e3[iref]
+let s4 = e4[iref]
+let s5 = e5[iref]
+let r1 = s1 / vr
+let r2 = s2 / vr
+let r3 = s3 / vr
+let r4 = s4 / vr
+let r5 = s5 / vr
 echo "ratio_n1 = $&r1"
 echo "ratio_n2 = $&r2"
 echo "ratio_n3 = $&r3"
 echo "ratio_n4 = $&r4"
 echo "ratio_n5 = $&r5"
+compose ratios values $&r1 $&r2 $&r3 $&r4 $&r5
+compose ideal  values 0.5 0.25 0.125 0.0625 0.03125
+let ratio_error_pct = 100 * vecmax(abs(ratios / ideal - 1))
+echo "ratio_error_pct = $&ratio_error_pct"
 
 * ---- settling after each edge ------------------------------------------------------
-* Each window ends just before the next edge, where the final values are
-* taken. The figure is the last time any tap is more than 1 mV from its
-* final value, so a tap that never settles reads close to the whole window.
-* A ladder that is not on, or an enable edge that moves no tap, reads 9999.
+* The taps return to the values above after every edge, since the units draw
+* no steady current. The figure is the last time any tap is more than 1 mV
+* from them, so a tap that drifts or never settles reads close to the whole
+* window. Each edge must first move its own tap (the enables n1, each load
+* the tap it joins) by a tenth of its value, so an edge whose switch never
+* closes reads 9999, as does a tap off its ratio.
 compose edges values 4u 9u 10u 11u 12u 13u
+compose moved values 1 1 1 2 3 4
+let d1 = abs(e1 - s1)
+let d2 = abs(e2 - s2)
+let d3 = abs(e3 - s3)
+let d4 = abs(e4 - s4)
+let d5 = abs(e5 - s5)
+let m12 = (d1 + d2 + abs(d1 - d2)) / 2
+let m34 = (d3 + d4 + abs(d3 - d4)) / 2
+let m14 = (m12 + m34 + abs(m12 - m34)) / 2
+let err = (m14 + d5 + abs(m14 - d5)) / 2
 let worst = 0
-if abs(r1 - 0.5) > 0.01
+if ratio_error_pct gt 1
   let worst = 9999
 end
 let k = 0
 while k < length(edges)
   let t0   = edges[k]
   let tend = t0 + 990n
-  let iend = floor((tend - t[0]) / dt + 0.5)
-  let d1 = abs(e1 - e1[iend])
-  let d2 = abs(e2 - e2[iend])
-  let d3 = abs(e3 - e3[iend])
-  let d4 = abs(e4 - e4[iend])
-  let d5 = abs(e5 - e5[iend])
-  let m12 = (d1 + d2 + abs(d1 - d2)) / 2
-  let m34 = (d3 + d4 + abs(d3 - d4)) / 2
-  let m14 = (m12 + m34 + abs(m12 - m34)) / 2
-  let err = (m14 + d5 + abs(m14 - d5)) / 2
-  let late = (err gt 1m) * (t ge t0) * (t le tend) * (t - t0)
+  let window = (t ge t0) * (t le tend)
+  let late = (err gt 1m) * window * (t - t0)
   let settled = vecmax(late) * 1e9
-  if k < 2
-    if settled = 0
-      let settled = 9999
-    end
+  let tap = moved[k]
+  let swing = vecmax(d1 * window) / s1
+  if tap = 2
+    let swing = vecmax(d2 * window) / s2
   end
-  echo edge at $&t0 s settles in $&settled ns
+  if tap = 3
+    let swing = vecmax(d3 * window) / s3
+  end
+  if tap = 4
+    let swing = vecmax(d4 * window) / s4
+  end
+  if swing lt 0.1
+    let settled = 9999
+  end
+  echo edge at $&t0 s moves n$&tap by $&swing of its value, settles in $&settled ns
   if settled > worst
     let worst = settled
   end

@@ -50,8 +50,8 @@ xdac     top vin_bus vref
 xpreamp  top top op on az bias_en vdda 0                                      preamp
 xlatch   op on comp clk az bias_en vdda 0                                     latch
 xw_top   top  0 cparasitic c=15f
-xw_op    op   0 cparasitic c=4f
-xw_on    on   0 cparasitic c=4f
+xw_op    op   0 cparasitic c=14f
+xw_on    on   0 cparasitic c=14f
 
 * ---- balance ties for the open loop ----------------------------------------
 vtie_top   tie_top  0 0

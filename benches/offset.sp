@@ -4,8 +4,9 @@ coeladder offset: comparator trip point after one auto-zero
 * ============================================================================
 * dac_core, preamp and latch as in the converter, with every switch gate
 * tied in the sample state: the sixteen sampling units on the vin bus, the
-* ladder units on ground and C0 on n5. The drive logic and the sampler
-* stay out, since nothing switches. vin drives the vin bus through
+* ladder units on ground and C0 on n5, which the ladder, held off, leaves
+* at ground. The drive logic and the sampler stay out, since nothing
+* switches. vin drives the vin bus through
 * 10 kohm, so after az opens at 3.5 us the ideal trip is the level held
 * during auto-zero. A ten-step binary search then moves the input by
 * 8 mV, 4 mV and so on, one step for each strobe, and the trip is known
@@ -59,8 +60,8 @@ xdac     top vin_bus vref
 xpreamp  top top op on az bias_en vdda 0                                      preamp
 xlatch   op on comp clk az bias_en vdda 0                                     latch
 xw_top   top  0 cparasitic c=15f
-xw_op    op   0 cparasitic c=4f
-xw_on    on   0 cparasitic c=4f
+xw_op    op   0 cparasitic c=14f
+xw_on    on   0 cparasitic c=14f
 
 .option method=gear reltol=1e-4
 .save v(trial) v(comp)

@@ -1,45 +1,65 @@
 coeladder resolve: 1 mV decisions after a full-scale opposite residue
 * ============================================================================
-* resolve.sp  comparator decision time at the converter input
+* resolve.sp  comparator decision time from the trial edge
 * ============================================================================
 * The phases come from PWL sources through kit buffers, not from the
 * sequencer, so each case can set its own trial pattern. The input sits at
-* the b7 trial level 0.498046875 V (8 - 1/32 units over 16) +/- 1 mV.
-*   plus:  az to 6 us, trial 1111 at 7 us (comp 0), 1000 at 8 us (comp 1)
-*   minus: az 11..16 us, trial 0000 at 17 us (comp 1), 1000 at 18 us (comp 0)
-* The ladder runs from cycle 4 to cycle 6 of each case, so C0 holds vref/32.
-* The strobes are the clk falls at 8.5 us and 18.5 us. Each decision must
-* still stand at the end of the following clk-high phase.
+* the b7 trial level 0.498046875 V (8 - 1/32 units over 16) +/- 1 mV, and
+* each sign is auto-zeroed once, then decided seven times:
+*   plus:  az to 4 us; from 5 us every 2 us, trial 1111 (comp 0), then
+*          trial 1000 (comp 1) a lead before the next strobe
+*   minus: az 20..22 us; from 23 us every 2 us, trial 0000 (comp 1), then
+*          trial 1000 (comp 0) a lead before the next strobe
+* The leads shrink from the sequencer's own 500 ns to 50 ns. The ladder
+* turns on a cycle before each az opens, so C0 holds vref/32.
 
 .include cells/coeladder_analog.spice
 
 .param trip=0.498046875 step=1m
+.param lead0=500n lead1=300n lead2=200n lead3=150n lead4=100n lead5=75n lead6=50n
+.param e=2n
 
 * ---- supplies and references ---------------------------------------------
 .include benches/supplies.spice
 
-vin vin_s 0 PWL(0 0 {tramp} {trip+step} 10u {trip+step} 10.005u {trip-step})
+vin vin_s 0 PWL(0 0 {tramp} {trip+step} 19u {trip+step} 19.005u {trip-step})
 rin vin_s vin 10k
 
 * ---- clock and phases ----------------------------------------------------
 vclk      clk_s 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
-vbias_en  bias_en_s   0 PWL(0 0 1u 0 1.002u {vdd})
-vaz       az_s        0 PWL(0 {vdd} 6u {vdd} 6.002u 0 11u 0 11.002u {vdd} 16u {vdd} 16.002u 0)
-vsample   sample_s    0 PWL(0 0 1u 0 1.002u {vdd} 7u {vdd} 7.002u 0 11u 0 11.002u {vdd} 17u {vdd} 17.002u 0)
-vdp3      dp3_s       0 PWL(0 0 7u 0 7.002u {vdd} 11u {vdd} 11.002u 0 18u 0 18.002u {vdd})
-vdp2      dp2_s       0 PWL(0 0 7u 0 7.002u {vdd} 8u {vdd} 8.002u 0)
-vdp1      dp1_s       0 PWL(0 0 7u 0 7.002u {vdd} 8u {vdd} 8.002u 0)
-vdp0      dp0_s       0 PWL(0 0 7u 0 7.002u {vdd} 8u {vdd} 8.002u 0)
-vladder   ladder_en_s 0 PWL(0 0 5u 0 5.002u {vdd} 7u {vdd} 7.002u 0 15u 0 15.002u {vdd} 17u {vdd} 17.002u 0)
+vbias_en  bias_en_s   0 PWL(0 0 1u 0 {1u+e} {vdd})
+vaz       az_s        0 PWL(0 {vdd} 4u {vdd} {4u+e} 0 20u 0 {20u+e} {vdd} 22u {vdd} {22u+e} 0)
+vsample   sample_s    0 PWL(0 0 1u 0 {1u+e} {vdd} 5u {vdd} {5u+e} 0 20u 0 {20u+e} {vdd} 23u {vdd} {23u+e} 0)
+vladder   ladder_en_s 0 PWL(0 0 3u 0 {3u+e} {vdd} 5u {vdd} {5u+e} 0 21u 0 {21u+e} {vdd} 23u {vdd} {23u+e} 0)
+
+* plus: b6..b4 on from each test's start to its decisive trial
+vdp210    dp210_s     0 PWL(0 0
++ 5u  0 {5u+e}  {vdd} {6.5u-lead0}  {vdd} {6.5u-lead0+e}  0
++ 7u  0 {7u+e}  {vdd} {8.5u-lead1}  {vdd} {8.5u-lead1+e}  0
++ 9u  0 {9u+e}  {vdd} {10.5u-lead2} {vdd} {10.5u-lead2+e} 0
++ 11u 0 {11u+e} {vdd} {12.5u-lead3} {vdd} {12.5u-lead3+e} 0
++ 13u 0 {13u+e} {vdd} {14.5u-lead4} {vdd} {14.5u-lead4+e} 0
++ 15u 0 {15u+e} {vdd} {16.5u-lead5} {vdd} {16.5u-lead5+e} 0
++ 17u 0 {17u+e} {vdd} {18.5u-lead6} {vdd} {18.5u-lead6+e} 0)
+
+* b7 on through every plus test, and in each minus test from its decisive trial
+vdp3      dp3_s       0 PWL(0 0 5u 0 {5u+e} {vdd} 19u {vdd} {19u+e} 0
++ {24.5u-lead0} 0 {24.5u-lead0+e} {vdd} 25u {vdd} {25u+e} 0
++ {26.5u-lead1} 0 {26.5u-lead1+e} {vdd} 27u {vdd} {27u+e} 0
++ {28.5u-lead2} 0 {28.5u-lead2+e} {vdd} 29u {vdd} {29u+e} 0
++ {30.5u-lead3} 0 {30.5u-lead3+e} {vdd} 31u {vdd} {31u+e} 0
++ {32.5u-lead4} 0 {32.5u-lead4+e} {vdd} 33u {vdd} {33u+e} 0
++ {34.5u-lead5} 0 {34.5u-lead5+e} {vdd} 35u {vdd} {35u+e} 0
++ {36.5u-lead6} 0 {36.5u-lead6+e} {vdd})
 
 xclk       clk       clk_s       vddd 0 sg13g2_buf_2
 xbias_en   bias_en   bias_en_s   vddd 0 sg13g2_buf_1
 xaz        az        az_s        vddd 0 sg13g2_buf_2
 xsample    sample    sample_s    vddd 0 sg13g2_buf_2
 xdp3       dp3       dp3_s       vddd 0 sg13g2_buf_1
-xdp2       dp2       dp2_s       vddd 0 sg13g2_buf_1
-xdp1       dp1       dp1_s       vddd 0 sg13g2_buf_1
-xdp0       dp0       dp0_s       vddd 0 sg13g2_buf_1
+xdp2       dp2       dp210_s     vddd 0 sg13g2_buf_1
+xdp1       dp1       dp210_s     vddd 0 sg13g2_buf_1
+xdp0       dp0       dp210_s     vddd 0 sg13g2_buf_1
 xladder_en ladder_en ladder_en_s vddd 0 sg13g2_buf_1
 xdl3       dl3       0           vddd 0 sg13g2_buf_1
 xdl2       dl2       0           vddd 0 sg13g2_buf_1
@@ -52,20 +72,70 @@ xadc vin vref clk sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
 xrx  comp_rx comp vddd 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4
-.save v(clk) v(comp)
-.tran 1n 19.6u 0 5n
+.csparam half={0.5*vdd}
 
-* ---- plus: comp from 0 to 1 ----------------------------------------------
-.meas tran before_plus find v(comp) at=8.45u
-.meas tran t_plus trig v(clk) val='0.5*vdd' fall=8 targ v(comp) val='0.5*vdd' rise=1 td=8.4u
-.meas tran held_plus find v(comp) at=9.45u
+.control
+save v(clk) v(comp)
+tran 1n 37.5u 0 5n
 
-* ---- minus: comp from 1 to 0 ---------------------------------------------
-.meas tran before_minus find v(comp) at=18.45u
-.meas tran t_minus trig v(clk) val='0.5*vdd' fall=18 targ v(comp) val='0.5*vdd' fall=1 td=18.4u
-.meas tran held_minus find v(comp) at=19.45u
+* ---- each lead, both signs -------------------------------------------------
+* A test passes when comp, before its strobe, still holds the opposite
+* decision, has its new sign at the sampling edge 0.5 us later, and keeps
+* it to the end of the following clk-high phase. The figure takes the
+* shortest lead down to which every test passes, plus the latch's own
+* strobe-to-comp time there; a converter that fails at the sequencer's
+* own lead reads 10 us.
+compose leads values 500 300 200 150 100 75 50
+let lead_ns = 0
+let comp_ns = 1e4
+let strobe_ns = 1e4
+let passing = 1
+let k = 0
+while k lt 7
+  let tp = 6.5u + 2u * k
+  let tm = 24.5u + 2u * k
+  let tp_before = tp - 50n
+  let tp_sampled = tp + 490n
+  let tp_held = tp + 950n
+  let tp_trig = tp - 100n
+  let tm_before = tm - 50n
+  let tm_sampled = tm + 490n
+  let tm_held = tm + 950n
+  let tm_trig = tm - 100n
+  let lead_k = leads[k]
+  meas tran before_plus   find v(comp) at=$&tp_before
+  meas tran sampled_plus  find v(comp) at=$&tp_sampled
+  meas tran held_plus     find v(comp) at=$&tp_held
+  meas tran before_minus  find v(comp) at=$&tm_before
+  meas tran sampled_minus find v(comp) at=$&tm_sampled
+  meas tran held_minus    find v(comp) at=$&tm_held
+  let right_plus  = (before_plus lt half) and (sampled_plus gt half) and (held_plus gt half)
+  let right_minus = (before_minus gt half) and (sampled_minus lt half) and (held_minus lt half)
+  let right = right_plus and right_minus
+  echo lead $&lead_k ns decides $&right
+  if right and passing
+    meas tran t_plus  trig v(clk) val=$&half fall=1 td=$&tp_trig targ v(comp) val=$&half rise=1 td=$&tp_trig
+    meas tran t_minus trig v(clk) val=$&half fall=1 td=$&tm_trig targ v(comp) val=$&half fall=1 td=$&tm_trig
+    let latch_ns = 1e9 * (t_plus + t_minus + abs(t_plus - t_minus)) / 2
+    if k eq 0
+      let strobe_ns = latch_ns
+    end
+    let lead_ns = lead_k
+    let comp_ns = latch_ns
+  else
+    let passing = 0
+  end
+  let k = k + 1
+end
 
-* A decision of the wrong sign, or one that does not hold, reads 10 us.
-.meas tran t_ns param='(before_plus < 0.5*vdd && held_plus > 0.5*vdd && before_minus > 0.5*vdd && held_minus < 0.5*vdd) ? 1e9*max(t_plus, t_minus) : 1e4'
+* ---- figures ---------------------------------------------------------------
+let t_ns = 1e4
+if strobe_ns lt 1e4
+  let t_ns = lead_ns + comp_ns
+end
+echo "lead_ns = $&lead_ns"
+echo "strobe_ns = $&strobe_ns"
+echo "t_ns = $&t_ns"
+.endc
 
 .end

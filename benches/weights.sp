@@ -99,8 +99,8 @@ xdut     top vin_bus vref
 xpreamp  top top op on az bias_en vdda 0        preamp
 xlatch   op on comp clk az bias_en vdda 0       latch
 xw_top   top  0 cparasitic c=15f
-xw_op    op   0 cparasitic c=4f
-xw_on    on   0 cparasitic c=4f
+xw_op    op   0 cparasitic c=14f
+xw_on    on   0 cparasitic c=14f
 
 .option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 

@@ -22,7 +22,7 @@ NUMBERS = {
 }
 LAYER = {name: layout.layer(number, 0) for name, number in NUMBERS.items()}
 TEXT = {name: layout.layer(NUMBERS[name], 25) for name in
-        ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")}
+        ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")}
 
 # Metal below and above each cut, the cut's size and its pads
 VIAS = {
@@ -170,11 +170,29 @@ channel_units = {}
 for (c, r) in UNITS:
     channel_units.setdefault(CHANNEL[(c, r)], []).append((c, r))
 
+# In the two outer channels the b6 line lies between the two b7 lines. The
+# upper b7 line takes the free outer track there, and a vssa shield the
+# track it leaves, up to the b6 tap and through to the mesh above.
+SHIELDED = (-3, 2)
+
+
+def track_x(k, n, side):
+    return column_x(k) + (8.8 + LINE_PITCH * n if side == 1 else 11.8 - LINE_PITCH * n)
+
+
 for k, units in channel_units.items():
     left = sorted((unit for unit in units if unit[0] == k), key=lambda unit: unit[1])
     right = sorted((unit for unit in units if unit[0] != k), key=lambda unit: unit[1])
-    places = [(unit, column_x(k) + 8.8 + LINE_PITCH * n, 1) for n, unit in enumerate(left)]
-    places += [(unit, column_x(k) + 11.8 - LINE_PITCH * n, -1) for n, unit in enumerate(right)]
+    places = [(unit, n, 1) for n, unit in enumerate(left)]
+    places += [(unit, n, -1) for n, unit in enumerate(right)]
+    if k in SHIELDED:
+        (upper, _, side), = [place for place in places if place[1] == 2]
+        places = [place for place in places if place[1] != 2] + [(upper, 3, side)]
+        x_shield = track_x(k, 2, side)
+        y_shield = row_y(0) + TAP_Y + UNIT_LINE / 2
+        vertical("Metal4", x_shield, bar_y["bottom7"] - UNIT_LINE / 2, y_shield, UNIT_LINE)
+        via("Via4", x_shield, y_shield - 0.3)
+    places = [(unit, track_x(k, n, side), side) for unit, n, side in places]
     for (c, r), x_track, side in places:
         net = UNITS[(c, r)]
         x_via = column_x(c) + 3.5 + side * (3.5 + RIM_VIA)
@@ -209,7 +227,11 @@ for c in range(-2, 3):
 horizontal("TopMetal2", row_y(2) + RUNG_Y, column_x(-2) + 2.5, column_x(2) + 4.5, 2.0)
 for c, r in UNITS:
     centred("TopVia2", column_x(c) + 3.5, row_y(r) + 3.5, 0.9, 0.9)
-text("TopMetal1", "top", column_x(0) + 3.5, row_y(0) + 3.5)
+
+# exit: the centre strap runs on over the top dummy row to the cell edge
+TOP_EXIT_Y = row_y(3) + 9.0
+box("TopMetal2", column_x(0) + 2.5, row_y(2) + RUNG_Y, column_x(0) + 4.5, TOP_EXIT_Y)
+text("TopMetal2", "top", column_x(0) + 3.5, TOP_EXIT_Y - 1.0)
 
 # ---- dummies -------------------------------------------------------------------
 # Both plates on vssa. A TopVia1 just outside the MIM, on the side away from
@@ -374,19 +396,27 @@ tie_strip(substrate_from, x, True)
 # ============================================================================
 # 16 rhigh units at one pitch, dummies at both ends. Each unit's ends go
 # by Metal1 stubs to Metal2 bars above and below it; vssa takes the
-# outermost Metal1 rail on both sides.
+# outermost Metal1 rail on both sides. The odd taps and the even shunt
+# middles have their bars above, the rest below.
+#
+# Series units (s), shunt halves from each tap (a) and to ground (b) and
+# the termination are interleaved, not repeated stage by stage, so that a
+# linear gradient of sheet resistance along the row moves no tap ratio to
+# first order: 0.27 of the gradient across one unit pitch at worst, against
+# 6.2 for the order series, shunt, shunt in every stage.
+UNIT_ENDS = {  # lower end, upper end
+    "s1": ("n0", "n1"), "s2": ("n2", "n1"), "s3": ("n2", "n3"), "s4": ("n4", "n3"), "s5": ("n4", "n5"),
+    "a1": ("m1", "n1"), "b1": ("m1", "vssa"), "a2": ("n2", "m2"), "b2": ("vssa", "m2"),
+    "a3": ("m3", "n3"), "b3": ("m3", "vssa"), "a4": ("n4", "m4"), "b4": ("vssa", "m4"),
+    "t": ("vssa", "n5"),
+}
+ORDER = ["b3", "t", "s5", "a3", "s3", "s4", "s2", "a4", "b2", "s1", "a1", "b1", "a2", "b4"]
+LADDER = [("vssa", "vssa")] + [UNIT_ENDS[unit] for unit in ORDER] + [("vssa", "vssa")]
 
-LADDER = [  # lower end, upper end
-    ("vssa", "vssa"),
-    ("n0", "n1"), ("m1", "n1"), ("m1", "vssa"), ("n2", "n1"),
-    ("n2", "m2"), ("vssa", "m2"), ("n2", "n3"),
-    ("m3", "n3"), ("m3", "vssa"), ("n4", "n3"),
-    ("n4", "m4"), ("vssa", "m4"), ("n4", "n5"),
-    ("vssa", "n5"),
-    ("vssa", "vssa"),
-]
-TOP_ROWS = {"n1": 0, "m2": 0, "m4": 0, "n3": 1, "n5": 2}
-BOTTOM_ROWS = {"n0": 0, "m1": 0, "n2": 0, "m3": 0, "n4": 0}
+# bar rows, counted outwards from the units; the n0 bar lies outermost, so
+# the gate's drain reaches it from below without crossing another bar
+TOP_ROWS = {"n1": 0, "n3": 1, "m4": 1, "n5": 2, "m2": 2}
+BOTTOM_ROWS = {"m3": 0, "n2": 0, "n4": 1, "m1": 1, "n0": 2}
 TAP_DROP = {"n1": 94.0, "n3": 95.2, "n5": 96.4}
 
 
@@ -396,8 +426,8 @@ def unit_x(index):
 
 top_pad, bottom_pad = LADDER_Y + 108.28, LADDER_Y - 0.28
 top_row = {net: top_pad + 0.9 + 0.9 * row for net, row in TOP_ROWS.items()}
-bottom_row = {net: bottom_pad - 0.9 for net in BOTTOM_ROWS}
-top_rail, bottom_rail = top_pad + 3.6, bottom_pad - 1.8
+bottom_row = {net: bottom_pad - 0.9 - 0.9 * row for net, row in BOTTOM_ROWS.items()}
+top_rail, bottom_rail = top_pad + 3.6, bottom_pad - 3.6
 
 for index, (lower, upper) in enumerate(LADDER):
     device("rhigh", LADDER_X + UNIT_STEP * index, LADDER_Y, w="1u", l="108u")
@@ -408,12 +438,14 @@ for index, (lower, upper) in enumerate(LADDER):
         if net != "vssa":
             via("Via1", x, end)
 
-# bars in Metal2, the taps to the left for their drops
+# bars in Metal2, the taps to the left for their drops, n0 to the gate's drain
 for rows, side in ((top_row, 1), (bottom_row, 0)):
     for net, y in rows.items():
         xs = [unit_x(i) for i, ends in enumerate(LADDER) if ends[side] == net]
         if net in TAP_DROP:
             xs.append(TAP_DROP[net])
+        if net == "n0":
+            xs.append(unit_x(1))
         horizontal("Metal2", y, min(xs) - 0.2, max(xs) + 0.2, 0.4)
 
 horizontal("Metal1", top_rail, unit_x(0) - 0.3, unit_x(15) + 1.7, 0.4)
@@ -435,7 +467,7 @@ for net, x in TAP_DROP.items():
     vertical("Metal4", x, bus_y[net] - 0.3, top_row[net] + 0.3, LINE_WIDTH)
     via("Via3", x, bus_y[net])
     bus_reach[net].append(x)
-for net, x in (("n2", unit_x(4) + 1.0), ("n4", unit_x(10) + 1.0)):
+for net, x in (("n2", unit_x(5) + 1.0), ("n4", unit_x(6) + 1.0)):
     stack(x, bottom_row[net], "Metal2", "Metal4")
     vertical("Metal4", x, bus_y[net] - 0.3, bottom_row[net] + 0.3, LINE_WIDTH)
     via("Via3", x, bus_y[net])

@@ -11,10 +11,10 @@
 // of the converter. A bit is kept (comp = 1) while V_x - V_az stays below the
 // comparator's offset and noise, both referred to the top plate by w_s.
 //
-// The parameters are measured at the corner of a run (benches/model_params.py
-// writes them) and loaded by load_parameters(). The defaults are the ideal
-// converter. draw_mismatch() spreads the unit capacitors and ladder units by
-// the kit's mismatch figures with a fixed seed.
+// The parameters but the comp delay are measured at the corner of a run
+// (benches/model_params.py writes them) and loaded by load_parameters(). The
+// defaults are the ideal converter. draw_mismatch() spreads the unit
+// capacitors and ladder units by the kit's mismatch figures with a fixed seed.
 
 `timescale 1ns / 1ps
 
@@ -65,7 +65,7 @@ module coeladder_analog_model (
     real offset_v;                      // comparator offset after auto-zero, input-referred
     real noise_decision_v;              // decision noise, input-referred, from .noise
     real noise_frozen_v;                // noise frozen at az fall, input-referred, from .noise
-    real resolve_ns;                    // strobe to comp
+    real resolve_ns;                    // strobe to comp, a fixed assumption (see below)
 
     // ---- this draw ---------------------------------------------------------
     bit  noise_on;
@@ -86,6 +86,9 @@ module coeladder_analog_model (
         offset_v         = 0.0;
         noise_decision_v = 0.0;
         noise_frozen_v   = 0.0;
+        // Not measured at the corner: about the resolve bench's strobe-to-comp
+        // time at ss, the slowest corner. comp is read 500 ns after the
+        // strobe, so no code depends on it.
         resolve_ns       = 10.0;
         noise_state      = 1;
         noise_on         = 1'b1;

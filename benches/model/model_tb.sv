@@ -76,7 +76,8 @@ module model_tb;
 
     // ---- main ----------------------------------------------------------------
     initial begin
-        integer ramp_file, sine_file, level_file, list_file, code, value;
+        integer ramp_file, sine_file, level_file, list_file, code;
+        real    level;
 
         if (!$value$plusargs("parameters=%s", parameters)) parameters = "";
         if (!$value$plusargs("mode=%s", mode))             mode = "draws";
@@ -111,7 +112,7 @@ module model_tb;
             $fclose(ramp_file);
             $fclose(sine_file);
         end else if (mode == "levels") begin
-            // One code a line; each code's centre is converted back-to-back.
+            // One level a line, in LSB; each is converted back-to-back.
             // The transistor transient it is compared with has no noise.
             analog.set_noise(1'b0);
             if (!$value$plusargs("levels=%s", levels_path)) $fatal(1, "model_tb: +levels= is missing");
@@ -119,9 +120,9 @@ module model_tb;
             level_file = $fopen({out, "/levels.codes"}, "w");
             if (list_file == 0)  $fatal(1, "model_tb: cannot read %s", levels_path);
             if (level_file == 0) $fatal(1, "model_tb: cannot write in %s", out);
-            while ($fscanf(list_file, "%d\n", value) == 1) begin
-                convert(vref * value / 256.0, code);
-                $fdisplay(level_file, "%0d %0d", value, code);
+            while ($fscanf(list_file, "%f\n", level) == 1) begin
+                convert(vref * level / 256.0, code);
+                $fdisplay(level_file, "%0g %0d", level, code);
             end
             if (!$feof(list_file)) $fatal(1, "model_tb: %s: unreadable line", levels_path);
             $fclose(list_file);
