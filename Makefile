@@ -15,9 +15,11 @@ SEARCH_SRC    := benches/cosim/offset_search.sv
 MODEL_BIN     := build/model/Vmodel_tb
 MODEL_SRC     := rtl/coeladder_seq.sv model/coeladder_analog_model.sv benches/model/model_tb.sv
 DAC_CORE_GDS  := build/gds/dac_core.gds
+PREAMP_GDS    := build/gds/preamp.gds
 FLOW_ODB      := build/flow/results/ihp-sg13g2/coeladder_seq/base/6_final.odb
 FLOW_SRC      := rtl/coeladder_seq.sv $(wildcard flow/*)
 DAC_CORE_PNG  := doc/img/dac_core.png
+PREAMP_PNG    := doc/img/preamp.png
 KLAYOUT       := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYTHON_EXE    ?= python3
 RULE_TOP      ?= dac_core
@@ -27,7 +29,7 @@ RULE_TOP      ?= dac_core
 all: build
 
 # ---- build ------------------------------------------------------------------
-build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(MODEL_BIN) $(DAC_CORE_GDS) $(FLOW_ODB)
+build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(MODEL_BIN) $(DAC_CORE_GDS) $(PREAMP_GDS) $(FLOW_ODB)
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC)
 	@mkdir -p $(dir $@)
@@ -49,6 +51,10 @@ $(DAC_CORE_GDS): layout/dac_core.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/dac_core.py
 
+$(PREAMP_GDS): layout/preamp.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/preamp.py
+
 # ---- sequencer through ORFS -------------------------------------------------
 flow: $(FLOW_ODB)
 
@@ -56,11 +62,15 @@ $(FLOW_ODB): $(FLOW_SRC)
 	bash flow/run.sh
 
 # ---- pictures for the docs --------------------------------------------------
-pictures: $(DAC_CORE_PNG)
+pictures: $(DAC_CORE_PNG) $(PREAMP_PNG)
 
 $(DAC_CORE_PNG): layout/dac_core_png.py $(DAC_CORE_GDS)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/dac_core_png.py
+
+$(PREAMP_PNG): layout/preamp_png.py $(PREAMP_GDS)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/preamp_png.py
 
 # ---- datasheet plots ---------------------------------------------------------
 # Run outside CI, about 7 minutes on 3 cores. The model runs at the three

@@ -22,7 +22,8 @@ xmn1   vbn   vbn  vssa vssa sg13_lv_nmos w=8u  l=1u            $ weak inversion 
 xmn2   n2d   vbn  rb   vssa sg13_lv_nmos w=64u l=1u ng=8       $ K = 8, so I R_B = VT ln 8
 xmn2e  vbp   en   n2d  vssa sg13_lv_nmos w=1u  l=0.13u         $ opens the wide xmn2 path in power-down
 xrbh   rb    rbm  vssa      rhigh w=1u   l=53.5u               $ R_B 76 k of 140 k typ
-xrbp   rbm   vssa vssa      rppd  w=0.5u l=124.6u              $ 64 k, +170 ppm/K flattens V_az over T
+xrbp1  rbm   nbp  vssa      rppd  w=0.5u l=62.3u               $ 64 k in two halves, +170 ppm/K flattens V_az over T
+xrbp2  nbp   vssa vssa      rppd  w=0.5u l=62.3u
 xmp1   vbn   vbp  vdda vdda sg13_lv_pmos w=2u  l=4u            $ 0.5 uA, moderate inversion
 xmp2   vbp   vbp  vdda vdda sg13_lv_pmos w=2u  l=4u
 xmpdp  vbp   en   vdda vdda sg13_lv_pmos w=0.6u l=0.13u        $ power-down: mirrors and tail off
@@ -39,11 +40,22 @@ xmse   inj   enb  vdda vdda sg13_lv_pmos w=0.3u l=0.13u        $ no kick current
 xmsi   vbn   sup  inj  vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * ---- input pair and loads ----------------------------------------------------
+* The pair is drawn as a common-centroid quad, each side in two halves with
+* the dummies (all terminals on cs) at the row ends. Each load is two
+* halves in series, joined at nla and nlb, between two dummies on vssa.
 xmt    cs    vbp  vdda vdda sg13_lv_pmos w=16u l=4u ng=8       $ 8 x xmp1: 4 uA tail, 0.7 nA off at ff
-xmpa   op    vx   cs   cs   sg13_lv_pmos w=16u l=0.25u ng=4    $ gm/Id 22 at ff, pair sigma 1.6 mV
-xmpb   on    hold cs   cs   sg13_lv_pmos w=16u l=0.25u ng=4    $ W also sets gate tunnelling, 110 pA at ff
-xrla   op    vssa vssa      rhigh w=1u l=127u                  $ 180 k: V_az = I_D R_L = 0.38 V typ
-xrlb   on    vssa vssa      rhigh w=1u l=127u
+xmpd1  cs    cs   cs   cs   sg13_lv_pmos w=8u l=0.25u ng=2
+xmpa1  op    vx   cs   cs   sg13_lv_pmos w=8u l=0.25u ng=2     $ 16u pair: gm/Id 22 at ff, pair sigma 1.6 mV
+xmpb1  on    hold cs   cs   sg13_lv_pmos w=8u l=0.25u ng=2     $ W also sets gate tunnelling, 110 pA at ff
+xmpb2  on    hold cs   cs   sg13_lv_pmos w=8u l=0.25u ng=2
+xmpa2  op    vx   cs   cs   sg13_lv_pmos w=8u l=0.25u ng=2
+xmpd2  cs    cs   cs   cs   sg13_lv_pmos w=8u l=0.25u ng=2
+xrla1  op    nla  vssa      rhigh w=1u l=63.5u                 $ 180 k in all: V_az = I_D R_L = 0.38 V typ
+xrla2  nla   vssa vssa      rhigh w=1u l=63.5u
+xrlb1  on    nlb  vssa      rhigh w=1u l=63.5u
+xrlb2  nlb   vssa vssa      rhigh w=1u l=63.5u
+xrld1  vssa  vssa vssa      rhigh w=1u l=63.5u
+xrld2  vssa  vssa vssa      rhigh w=1u l=63.5u
 xmcla  op    op   on   vssa sg13_lv_nmos w=1u l=1u             $ clamps op - on near 0.3 V, idle at balance
 xmclb  on    on   op   vssa sg13_lv_nmos w=1u l=1u
 
