@@ -127,9 +127,9 @@ MOS = {
     "xmt":    ("pmos", 16.0, 4.0, 8, "vdda", "vbp", "cs"),
 }
 
-# Multi-finger devices whose inner strips rise on the left
+# Quad members left of the axis lead their inner strips out on the left
 INNER_LEFT = {"xmpa1", "xmpb1"}
-DUMMIES = {"xmpd1", "xmpd2"}
+DUMMIES    = {"xmpd1", "xmpd2"}
 
 
 # ============================================================================
@@ -137,8 +137,9 @@ DUMMIES = {"xmpd1", "xmpd2"}
 # ============================================================================
 # Each row is a line of devices between Metal3 buses: gates drop to the
 # buses below, strips rise to the buses above, and a net found on one side
-# only is taken there. "tie" is a substrate tie slot, a tuple is one NWell
-# (its net, then its slots, "tie" being a well tie).
+# only is taken there. Both bus lists run outward from the row. "tie" is a
+# substrate tie slot, and a tuple is one NWell (its net, then its slots,
+# "tie" being a well tie).
 
 ROWS = [
     ("bias",
@@ -165,9 +166,11 @@ ROWS = [
      [("vdda", ["tie", "xmt", "tie"])]),
 ]
 
-# Slot on each row that lies on the pair's axis (centre of that slot)
-AXIS_ITEM = {"bias": None, "logic": (10, "start"), "switch": (5, "centre"),
-             "quad": (None, "centre"), "tail": (None, "centre")}
+# What each row puts on the pair's axis: a slot's centre, the left edge of
+# the well that a slot opens, or the row's middle. The bias row starts at
+# ROWS_X instead.
+AXIS_ITEM = {"bias": None, "logic": (10, "well"), "switch": (5, "centre"),
+             "quad": (None, "middle"), "tail": (None, "middle")}
 
 TRACK     = 0.9      # bus pitch
 BUS_WIDTH = 0.4
@@ -186,7 +189,7 @@ def pitch(length):
 
 
 def activ_width(name):
-    kind, width, length, fingers = MOS[name][:4]
+    length, fingers = MOS[name][2:4]
     return 0.3 + fingers * pitch(length)
 
 
@@ -240,9 +243,13 @@ def transistor(row, name, x, y):
     top = y + finger
 
     # gate: poly bar below the fingers, one contact in the middle
-    gate_x = x + span / 2 if fingers > 1 else x + 0.34 + length / 2
     first, last = x + 0.34, x + 0.34 + pitch(length) * (fingers - 1) + length
-    box("GatPoly", first, y - 0.4 if fingers == 1 else y - 0.62, last, y - 0.1 if fingers == 1 else y - 0.18)
+    if fingers == 1:
+        gate_x = (first + last) / 2
+        box("GatPoly", first, y - 0.4, last, y - 0.1)
+    else:
+        gate_x = x + span / 2
+        box("GatPoly", first, y - 0.62, last, y - 0.18)
     box("GatPoly", gate_x - 0.15, y - 0.62, gate_x + 0.15, y - 0.32)
     centred("Cont", gate_x, y - 0.47, 0.16, 0.16)
     box("Metal1", gate_x - 0.13, y - GATE_VIA - 0.2, gate_x + 0.13, y - 0.34)
@@ -259,8 +266,7 @@ def transistor(row, name, x, y):
         horizontal("Metal1", top + JOG, min(strips[0] - 0.08, outer), max(strips[-1] + 0.08, outer), 0.3)
         riser(row, "cs", outer, top + JOG, "above")
         return
-    if gate != "cs":
-        riser(row, gate, gate_x, y - GATE_VIA, "below")
+    riser(row, gate, gate_x, y - GATE_VIA, "below")
 
     if fingers == 1:
         for strip, net, outer in ((strips[0], left, left_x), (strips[1], right, right_x)):
@@ -303,13 +309,7 @@ def slot_width(item):
     return 1.0 if item == "tie" else activ_width(item) + 2 * MARGIN
 
 
-def row_width(items):
-    return sum(sum(slot_width(i) for i in entry[1]) + 0.4 if isinstance(entry, tuple) else slot_width(entry)
-               for entry in items)
-
-
 # ---- draw the rows -------------------------------------------------------------
-slot_x = {}
 for name, below, above, items in ROWS:
     y = row_y[name]
     tie_y = y - TIE_DROP
@@ -330,15 +330,13 @@ for name, below, above, items in ROWS:
     anchor = AXIS_ITEM[name]
     if anchor is None:
         shift = ROWS_X
-    elif anchor[0] is None:
+    elif anchor[1] == "middle":
         shift = AXIS_X - total / 2
     elif anchor[1] == "centre":
         item, at = places[anchor[0]]
         shift = AXIS_X - (at + slot_width(item) / 2)
     else:
         shift = AXIS_X - (places[anchor[0]][1] - 0.2)
-    for item, at in places:
-        slot_x[(name, item, at)] = at + shift
 
     # devices, ties and wells
     x = shift
@@ -418,17 +416,18 @@ vertical("Metal1", x1, min(y0, y1) - 0.15, max(y0, y1) + 0.15, 0.4)
 horizontal("Metal1", max(y0, y1), x0 - 0.3, x1 + 0.2, 0.3)
 text("Metal1", "rbm", x1, max(y0, y1))
 
-# upper ends up to the pair's buses, dummies' lower ends down to the bias row's vssa
-for net, key in (("op", ("quad", "above", "op")), ("on", ("quad", "above", "on")),
-                 ("vssa", ("quad", "above", "vssa")), ("rb", ("bias", "above", "rb"))):
-    for x, y in ends[net]:
-        target = bus_y[key]
-        if net == "vssa" and y < 40:
-            target = bus_y[("bias", "below", "vssa")]
-        via("Via1", x, y)
-        vertical("Metal2", x, min(y, target) - 0.2, max(y, target) + 0.2, 0.3)
-        via("Via2", x, target)
-        reach[key if target == bus_y[key] else ("bias", "below", "vssa")].append(x)
+# upper ends up to the pair's buses, lower ends down to the bias row's
+for net, x, y in [(net, x, y) for net in ("op", "on", "vssa", "rb") for x, y in ends[net]]:
+    if net == "rb":
+        key = ("bias", "above", "rb")
+    elif y > BANK_TOP:
+        key = ("quad", "above", net)
+    else:
+        key = ("bias", "below", net)
+    via("Via1", x, y)
+    vertical("Metal2", x, min(y, bus_y[key]) - 0.2, max(y, bus_y[key]) + 0.2, 0.3)
+    via("Via2", x, bus_y[key])
+    reach[key].append(x)
 
 
 # ============================================================================
