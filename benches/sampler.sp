@@ -5,17 +5,10 @@ coeladder sampler: input TG resistance and opening delay
 
 .include cells/coeladder_analog.spice
 
-.param level=0.5 dv=2m
+.param level=0.5
 
 * ---- TG resistance, sampler alone on a steady supply -------------------------
-* vin_bus is forced 2 mV above vin by the meter source, so the current through
-* it gives the TG resistance at each input level.
-vsup_r    vdd_r    0        {vdd}
-xsample_r sample_r vdd_r    vdd_r 0 sg13g2_buf_2
-xaz_r     az_r     vdd_r    vdd_r 0 sg13g2_buf_2
-vlevel_r  vin_r    0        0
-vmeter_r  bus_r    vin_r    {dv}
-xsampler_r vin_r bus_r sample_r az_r vdd_r 0 sampler
+.include benches/sampler_resistance.spice
 
 * ---- opening in the converter, cycles 0 to 5 --------------------------------
 .include benches/supplies.spice
@@ -47,22 +40,10 @@ xadc vin vref clk sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
 +    comp vdda 0  coeladder_analog
 
 .option method=gear reltol=1e-4
-.csparam half={0.5*vdd} dvolt={dv}
+.csparam half={0.5*vdd}
 
 .control
-save i(vmeter_r) v(vin_r) v(az) v(xadc.xsampler.on) v(xadc.xsampler.on_b) v(xadc.xpreamp.azs)
-
-* ---- resistance against vin --------------------------------------------------
-dc vlevel_r 0 1.0 0.01
-* index 50 is 0.5 V
-let vin_dc = v(vin_r)
-let r_kohm = dvolt / abs(i(vmeter_r)) / 1k
-let r_mid_kohm = r_kohm[50]
-let r_worst_kohm = vecmax(r_kohm)
-let at_worst = vecmax((r_kohm ge r_worst_kohm) * vin_dc)
-echo "r_mid_kohm = $&r_mid_kohm"
-echo "r_worst_kohm = $&r_worst_kohm"
-echo "r_worst_at_v = $&at_worst"
+save v(az) v(xadc.xsampler.on) v(xadc.xsampler.on_b) v(xadc.xpreamp.azs)
 
 * ---- opening after az falls ---------------------------------------------------
 * The TG is open once both gates are past vdd/2, so the later edge counts.

@@ -94,21 +94,22 @@ def activ_of(kind, **params):
 # stands at the west end, the TG at the east end beside the array.
 
 TIE_Y    = 0.5       # substrate tie, activ 0.36 high
-EDGE_N   = 6.6       # upper activ edge of the NMOS row
-JOG_N    = 7.2
-TRACK_Y  = 8.2       # centre of the lowest track
-TRACK    = 1.0
-JOG_P    = 18.2
-EDGE_P   = 18.8      # lower activ edge of the PMOS row
-WELL_TIE = 24.5      # NWell tie, activ 0.36 high
+EDGE_N   = 5.6       # upper activ edge of the NMOS row
+JOG_N    = EDGE_N + 0.6
+TRACK_Y  = JOG_N + 1.0
+TRACK    = 0.8
 CAP_X    = 1.0       # MIM origin
-CAP_Y    = 1.0
+CAP_Y    = 0.8
+CAP_SIZE = 4.2
 COLUMN_X = 7.8       # west edge of the first column
 
 # Bottom to top. Where two risers of a column share an x, the NMOS one
 # reaches a lower track than the PMOS one, so they never overlap.
-TRACKS = ["vssa", "az_b", "az", "sample", "az_late", "s1", "on", "on_b", "vin", "vdda"]
+TRACKS = ["az_b", "vssa", "sample", "az", "az_late", "on", "s1", "on_b", "vdda", "vin"]
 track_y = {net: TRACK_Y + TRACK * n for n, net in enumerate(TRACKS)}
+JOG_P    = TRACK_Y + TRACK * len(TRACKS) + 0.2
+EDGE_P   = JOG_P + 0.6   # lower activ edge of the PMOS row
+WELL_TIE = EDGE_P + 4.7  # NWell tie above the TG, activ 0.36 high
 reach = {net: [] for net in TRACKS}
 for net in ("vssa", "vdda", "az", "sample", "vin"):
     reach[net].append(0.3)
@@ -119,8 +120,8 @@ DEVICES = {
     "xd1p": ("pmos", 0.15, 1.5, "az", "vdda", "az_b"),
     "xd2n": ("nmos", 0.3, 0.13, "az_b", "vssa", "az_late"),
     "xd2p": ("pmos", 0.3, 0.5, "az_b", "vdda", "az_late"),
-    "xgna": ("nmos", 0.6, 0.13, "sample", "on_b", "s1"),
-    "xgpa": ("pmos", 0.3, 0.5, "sample", "on_b", "vdda"),
+    "xgna": ("nmos", 0.6, 0.13, "sample", "s1", "on_b"),
+    "xgpa": ("pmos", 0.3, 0.5, "sample", "vdda", "on_b"),
     "xgnb": ("nmos", 0.6, 0.13, "az_late", "s1", "vssa"),
     "xgpb": ("pmos", 0.3, 0.5, "az_late", "on_b", "vdda"),
     "xgin": ("nmos", 0.3, 0.13, "on_b", "vssa", "on"),
@@ -184,12 +185,12 @@ def transistor(name, x, slot):
 # ============================================================================
 # Bottom plate to the substrate tie rail, top plate up on TopMetal1 to the
 # az_b track.
-device("cmim", CAP_X, CAP_Y, w="5u", l="5u")
-plate_x = CAP_X + 2.5
+device("cmim", CAP_X, CAP_Y, w=f"{CAP_SIZE:g}u", l=f"{CAP_SIZE:g}u")
+plate_x = CAP_X + CAP_SIZE / 2
 stack(plate_x, CAP_Y - 0.3, "Metal1", "Metal5")
 
 top_y = track_y["az_b"]
-box("TopMetal1", plate_x - 1.0, CAP_Y + 4.0, plate_x + 1.0, top_y + 0.8)
+box("TopMetal1", plate_x - 1.0, CAP_Y + CAP_SIZE - 1.0, plate_x + 1.0, top_y + 0.8)
 centred("TopVia1", plate_x, top_y, 0.42, 0.42)
 centred("Metal5", plate_x, top_y, 0.62, 0.62)
 stack(plate_x, top_y, "Metal3", "Metal5")
@@ -220,8 +221,9 @@ for pair in COLUMNS:
 # ============================================================================
 # Input TG
 # ============================================================================
-# Both devices on one x, vin on the west strap and vin_bus on the east one,
-# each a 1 um Metal2 strap from the NMOS to the PMOS and over every contact.
+# Both devices on one x, vin on the west strap and vin_bus on the east one.
+# The straps are Metal2 over each device and 1 um Metal4 between the rows,
+# so the gate lines, contacted on the inner side, run beside no strap.
 TG_WIDTH, TG_LENGTH = 4.0, 0.3
 STRAP = 1.0
 
@@ -231,7 +233,7 @@ west = (tg_x - 1.1, tg_x - 0.1)
 east = (tg_x + 1.08, tg_x + 1.08 + STRAP)
 cell_east = east[1] + 0.3
 
-for kind, bottom, gate, side in (("nmos", EDGE_N - TG_WIDTH, "on", -1), ("pmos", EDGE_P, "on_b", 1)):
+for kind, bottom, gate, side in (("nmos", EDGE_N - TG_WIDTH, "on", 1), ("pmos", EDGE_P, "on_b", -1)):
     device(kind, tg_x, bottom, w=f"{TG_WIDTH:g}u", l=f"{TG_LENGTH:g}u")
     box("Metal1", tg_x - 0.6, bottom, tg_x + 0.23, bottom + TG_WIDTH)
     box("Metal1", tg_x + 0.75, bottom, tg_x + 1.6, bottom + TG_WIDTH)
@@ -239,19 +241,22 @@ for kind, bottom, gate, side in (("nmos", EDGE_N - TG_WIDTH, "on", -1), ("pmos",
         y = bottom + 0.25 + 0.5 * n
         via("Via1", tg_x - 0.3, y)
         via("Via1", tg_x + 1.28, y)
-    far_edge = bottom if kind == "nmos" else bottom + TG_WIDTH
-    riser(gate_x, gate, gate_contact(gate_x, far_edge, TG_LENGTH, side))
+    for x0, x1 in (west, east):
+        box("Metal2", x0, bottom, x1, bottom + TG_WIDTH)
+        for n in range(4):
+            stack((x0 + x1) / 2, bottom + 0.5 + n, "Metal2", "Metal4")
+    inner_edge = bottom + TG_WIDTH if kind == "nmos" else bottom
+    riser(gate_x, gate, gate_contact(gate_x, inner_edge, TG_LENGTH, side))
 
 for x0, x1 in (west, east):
-    box("Metal2", x0, EDGE_N - TG_WIDTH, x1, EDGE_P + TG_WIDTH)
+    box("Metal4", x0, EDGE_N - TG_WIDTH, x1, EDGE_P + TG_WIDTH)
 
 # vin from the west edge, vin_bus out at the east edge
 vin_y = track_y["vin"]
 reach["vin"].append(west[1] - 0.3)
-for strap_x in ((west[0] + west[1]) / 2 - 0.25, (west[0] + west[1]) / 2 + 0.25):
-    via("Via2", strap_x, vin_y)
-for strap_x in ((east[0] + east[1]) / 2 - 0.25, (east[0] + east[1]) / 2 + 0.25):
-    via("Via2", strap_x, vin_y)
+for strap in (west, east):
+    for offset in (-0.25, 0.25):
+        via("Via3", (strap[0] + strap[1]) / 2 + offset, vin_y)
 horizontal("Metal3", vin_y, east[0], cell_east, 0.8)
 text("Metal3", "vin_bus", cell_east - 0.3, vin_y)
 
@@ -277,7 +282,7 @@ for y, x0, x1 in ((TIE_Y, 0.3, cell_east - 0.3), (WELL_TIE, COLUMN_X - TIE_SLOT,
 # Tracks and labels
 # ============================================================================
 for net in TRACKS:
-    width = 0.6 if net == "vin" else 0.5
+    width = 0.5 if net == "vin" else 0.4
     horizontal("Metal3", track_y[net], min(reach[net]) - 0.3, max(reach[net]) + 0.3, width)
     text("Metal3", net, min(reach[net]) + 0.1, track_y[net])
 
