@@ -108,8 +108,8 @@ COLUMN_X = 7.8       # west edge of the first column
 TRACKS = ["az_b", "vssa", "sample", "az", "az_late", "on", "s1", "on_b", "vdda", "vin"]
 track_y = {net: TRACK_Y + TRACK * n for n, net in enumerate(TRACKS)}
 JOG_P    = TRACK_Y + TRACK * len(TRACKS) + 0.2
-EDGE_P   = JOG_P + 0.6   # lower activ edge of the PMOS row
-WELL_TIE = EDGE_P + 4.7  # NWell tie above the TG, activ 0.36 high
+EDGE_P   = JOG_P + 0.6     # lower activ edge of the PMOS row
+WELL_TIE = EDGE_P + 4.7    # NWell tie above the TG, activ 0.36 high
 reach = {net: [] for net in TRACKS}
 for net in ("vssa", "vdda", "az", "sample", "vin"):
     reach[net].append(0.3)
