@@ -14,22 +14,20 @@ SEARCH_VVP    := build/sim/offset_search.vvp
 SEARCH_SRC    := benches/cosim/offset_search.sv
 MODEL_BIN     := build/model/Vmodel_tb
 MODEL_SRC     := rtl/coeladder_seq.sv model/coeladder_analog_model.sv benches/model/model_tb.sv
-DAC_CORE_GDS  := build/gds/dac_core.gds
-PREAMP_GDS    := build/gds/preamp.gds
+DRAWN_CELLS   := dac_core preamp latch sampler
+DRAWN_GDS     := $(DRAWN_CELLS:%=build/gds/%.gds)
+DRAWN_PNG     := $(DRAWN_CELLS:%=doc/img/%.png)
 FLOW_ODB      := build/flow/results/ihp-sg13g2/coeladder_seq/base/6_final.odb
 FLOW_SRC      := rtl/coeladder_seq.sv $(wildcard flow/*)
-DAC_CORE_PNG  := doc/img/dac_core.png
-PREAMP_PNG    := doc/img/preamp.png
 KLAYOUT       := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYTHON_EXE    ?= python3
-RULE_TOP      ?= dac_core
 
 .PHONY: all build flow pictures plots sim test pending rules rules-test measure-test bench-test crossings hold offset-draws clean
 
 all: build
 
 # ---- build ------------------------------------------------------------------
-build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(MODEL_BIN) $(DAC_CORE_GDS) $(PREAMP_GDS) $(FLOW_ODB)
+build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(MODEL_BIN) $(DRAWN_GDS) $(FLOW_ODB)
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC)
 	@mkdir -p $(dir $@)
@@ -47,13 +45,10 @@ $(MODEL_BIN): $(MODEL_SRC)
 	    || { tail -20 build/model/verilator.log; exit 1; }
 	cp build/model/obj/Vmodel_tb $@
 
-$(DAC_CORE_GDS): layout/dac_core.py
+# Each drawn cell is one klayout.db script that writes build/gds/CELL.gds.
+build/gds/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
-	$(KLAYOUT) -r layout/dac_core.py
-
-$(PREAMP_GDS): layout/preamp.py
-	@mkdir -p $(dir $@)
-	$(KLAYOUT) -r layout/preamp.py
+	$(KLAYOUT) -r $<
 
 # ---- sequencer through ORFS -------------------------------------------------
 flow: $(FLOW_ODB)
@@ -62,15 +57,11 @@ $(FLOW_ODB): $(FLOW_SRC)
 	bash flow/run.sh
 
 # ---- pictures for the docs --------------------------------------------------
-pictures: $(DAC_CORE_PNG) $(PREAMP_PNG)
+pictures: $(DRAWN_PNG)
 
-$(DAC_CORE_PNG): layout/dac_core_png.py $(DAC_CORE_GDS)
+doc/img/%.png: layout/%_png.py build/gds/%.gds
 	@mkdir -p $(dir $@)
-	$(KLAYOUT) -r layout/dac_core_png.py
-
-$(PREAMP_PNG): layout/preamp_png.py $(PREAMP_GDS)
-	@mkdir -p $(dir $@)
-	$(KLAYOUT) -r layout/preamp_png.py
+	$(KLAYOUT) -r $<
 
 # ---- datasheet plots ---------------------------------------------------------
 # Run outside CI, about 7 minutes on 3 cores. The model runs at the three
@@ -145,10 +136,13 @@ pending:
 
 # ---- own rule scripts (LU.b, wide-line space) -------------------------------
 rules: build
-	@test -f $(DAC_CORE_GDS) || { echo "rules: $(DAC_CORE_GDS) is missing"; exit 1; }
 	@status=0; \
-	$(PYTHON_EXE) layout/rule_latchup.py $(DAC_CORE_GDS) $(RULE_TOP) || status=1; \
-	$(PYTHON_EXE) layout/rule_wide_space.py $(DAC_CORE_GDS) $(RULE_TOP) || status=1; \
+	for cell in $(DRAWN_CELLS); do \
+	    gds=build/gds/$$cell.gds; \
+	    test -f $$gds || { echo "rules: $$gds is missing"; status=1; continue; }; \
+	    $(PYTHON_EXE) layout/rule_latchup.py $$gds $$cell || status=1; \
+	    $(PYTHON_EXE) layout/rule_wide_space.py $$gds $$cell || status=1; \
+	done; \
 	exit $$status
 
 rules-test:
