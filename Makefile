@@ -15,9 +15,11 @@ SEARCH_SRC    := benches/cosim/offset_search.sv
 MODEL_BIN     := build/model/Vmodel_tb
 MODEL_SRC     := rtl/coeladder_seq.sv model/coeladder_analog_model.sv benches/model/model_tb.sv
 DAC_CORE_GDS  := build/gds/dac_core.gds
+LATCH_GDS     := build/gds/latch.gds
 FLOW_ODB      := build/flow/results/ihp-sg13g2/coeladder_seq/base/6_final.odb
 FLOW_SRC      := rtl/coeladder_seq.sv $(wildcard flow/*)
 DAC_CORE_PNG  := doc/img/dac_core.png
+LATCH_PNG     := doc/img/latch.png
 KLAYOUT       := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYTHON_EXE    ?= python3
 RULE_TOP      ?= dac_core
@@ -27,7 +29,7 @@ RULE_TOP      ?= dac_core
 all: build
 
 # ---- build ------------------------------------------------------------------
-build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(MODEL_BIN) $(DAC_CORE_GDS) $(FLOW_ODB)
+build: $(SEQUENCER_VVP) $(SEARCH_VVP) $(MODEL_BIN) $(DAC_CORE_GDS) $(LATCH_GDS) $(FLOW_ODB)
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC)
 	@mkdir -p $(dir $@)
@@ -49,6 +51,10 @@ $(DAC_CORE_GDS): layout/dac_core.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/dac_core.py
 
+$(LATCH_GDS): layout/latch.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/latch.py
+
 # ---- sequencer through ORFS -------------------------------------------------
 flow: $(FLOW_ODB)
 
@@ -56,11 +62,15 @@ $(FLOW_ODB): $(FLOW_SRC)
 	bash flow/run.sh
 
 # ---- pictures for the docs --------------------------------------------------
-pictures: $(DAC_CORE_PNG)
+pictures: $(DAC_CORE_PNG) $(LATCH_PNG)
 
 $(DAC_CORE_PNG): layout/dac_core_png.py $(DAC_CORE_GDS)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/dac_core_png.py
+
+$(LATCH_PNG): layout/latch_png.py $(LATCH_GDS)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/latch_png.py
 
 # ---- datasheet plots ---------------------------------------------------------
 # Run outside CI, about 7 minutes on 3 cores. The model runs at the three

@@ -28,8 +28,11 @@ xsa1    stop_a   outp     top    vdda sg13_lv_pmos w=0.5u  l=0.13u  $ stop devic
 xsa2    tail     outn     stop_a vdda sg13_lv_pmos w=0.5u  l=0.13u
 xsb1    stop_b   outn     top    vdda sg13_lv_pmos w=0.5u  l=0.13u
 xsb2    tail     outp     stop_b vdda sg13_lv_pmos w=0.5u  l=0.13u
-xm1     fn       ip       tail   vdda sg13_lv_pmos w=10u   l=0.5u   $ input pair, 5 um2 for 1.4 mV pair sigma
-xm2     fp       in       tail   vdda sg13_lv_pmos w=10u   l=0.5u
+* The input pair is a common-centroid quad, each side in two halves.
+xm1a    fn       ip       tail   vdda sg13_lv_pmos w=5u    l=0.5u   $ input pair, 5 um2 a side for 1.4 mV pair sigma
+xm1b    fn       ip       tail   vdda sg13_lv_pmos w=5u    l=0.5u
+xm2a    fp       in       tail   vdda sg13_lv_pmos w=5u    l=0.5u
+xm2b    fp       in       tail   vdda sg13_lv_pmos w=5u    l=0.5u
 xm3     outn     outp     fn     vdda sg13_lv_pmos w=1u    l=0.5u   $ 4.4 mV pair sigma, 0.5 mV at the input
 xm4     outp     outn     fp     vdda sg13_lv_pmos w=1u    l=0.5u
 xm5     outn     outp     vssa   vssa sg13_lv_nmos w=1u    l=0.5u   $ 7.8 mV pair sigma, 0.5 mV at the input

@@ -1,0 +1,77 @@
+coeladder latch: decision on 1 mV at the latch input, latch alone
+* ============================================================================
+* latch.sp  strobe to comp for a 1 mV input of each sign
+* ============================================================================
+* Two latches, one at each end of the auto-zero level's range, each fed
+* through the preamp's 180 kohm output resistance and its wire. The input
+* is -1 mV at the first strobe (1.5 us), +1 mV at the second and -1 mV at
+* the third, so comp must rise after the second and fall after the third,
+* and stand until the next strobe.
+
+.include cells/latch.spice
+
+.param step=1m cm_low=0.30 cm_high=0.43
+
+* ---- supplies ----------------------------------------------------------------
+vdda vdda 0 PWL(0 0 0.5u {vdd})
+vddd vddd 0 PWL(0 0 0.5u {vdd})
+
+* ---- clock and controls -----------------------------------------------------
+* The latch evaluates while clk is low.
+vclk     clk_s     0 PULSE({vdd} 0 1.5u 2n 2n 498n 1u)
+vbias_en bias_en_s 0 PWL(0 0 1u 0 1.002u {vdd})
+
+* ---- input, preamp output resistance and wire -------------------------------
+vdiff diff 0 PWL(0 {-step} 2.01u {-step} 2.012u {step} 3.01u {step} 3.012u {-step})
+bp_low  ip_s_low  0 V={cm_low}  + 0.5*v(diff)
+bn_low  in_s_low  0 V={cm_low}  - 0.5*v(diff)
+bp_high ip_s_high 0 V={cm_high} + 0.5*v(diff)
+bn_high in_s_high 0 V={cm_high} - 0.5*v(diff)
+
+rp_low  ip_s_low  ip_low  180k
+rn_low  in_s_low  in_low  180k
+rp_high ip_s_high ip_high 180k
+rn_high in_s_high in_high 180k
+cp_low  ip_low  0 14f
+cn_low  in_low  0 14f
+cp_high ip_high 0 14f
+cn_high in_high 0 14f
+
+* ---- latches, each with its own clock buffer and comp load -------------------
+xclk_low   clk_low     clk_s     vddd 0 sg13g2_buf_2
+xclk_high  clk_high    clk_s     vddd 0 sg13g2_buf_2
+xbias_en   bias_en     bias_en_s vddd 0 sg13g2_buf_1
+xaz        az          0         vddd 0 sg13g2_buf_1
+
+xlow  ip_low  in_low  comp_low  clk_low  az bias_en vdda 0 latch
+xhigh ip_high in_high comp_high clk_high az bias_en vdda 0 latch
+
+xrx_low  rx_low  comp_low  vddd 0 sg13g2_buf_1
+xrx_high rx_high comp_high vddd 0 sg13g2_buf_1
+cw_low   comp_low  0 10f
+cw_high  comp_high 0 10f
+
+.option method=gear reltol=1e-4
+.save v(clk_low) v(clk_high) v(comp_low) v(comp_high)
+.tran 0.2n 4.5u 0 2n
+
+* ---- decisions ----------------------------------------------------------------
+.meas tran first_low   find v(comp_low)  at=2.45u
+.meas tran plus_low    find v(comp_low)  at=3.45u
+.meas tran minus_low   find v(comp_low)  at=4.45u
+.meas tran first_high  find v(comp_high) at=2.45u
+.meas tran plus_high   find v(comp_high) at=3.45u
+.meas tran minus_high  find v(comp_high) at=4.45u
+
+.meas tran t_plus_low   trig v(clk_low)  val='0.5*vdd' fall=2 targ v(comp_low)  val='0.5*vdd' rise=1 td=2.4u
+.meas tran t_minus_low  trig v(clk_low)  val='0.5*vdd' fall=3 targ v(comp_low)  val='0.5*vdd' fall=1 td=3.4u
+.meas tran t_plus_high  trig v(clk_high) val='0.5*vdd' fall=2 targ v(comp_high) val='0.5*vdd' rise=1 td=2.4u
+.meas tran t_minus_high trig v(clk_high) val='0.5*vdd' fall=3 targ v(comp_high) val='0.5*vdd' fall=1 td=3.4u
+
+* A wrong decision, or one that does not stand until the next strobe,
+* reads as the whole 500 ns evaluation phase.
+.meas tran right_low  param='(first_low < 0.5*vdd && plus_low > 0.5*vdd && minus_low < 0.5*vdd) ? 1 : 0'
+.meas tran right_high param='(first_high < 0.5*vdd && plus_high > 0.5*vdd && minus_high < 0.5*vdd) ? 1 : 0'
+.meas tran t_ns param='(right_low*right_high > 0.5) ? 1e9*max(max(t_plus_low, t_minus_low), max(t_plus_high, t_minus_high)) : 500'
+
+.end
