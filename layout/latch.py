@@ -291,7 +291,7 @@ for net, xs in SPINES.items():
               if name in track_y[index]]
     levels += [level for index in range(len(ROWS)) for level in shield_y[index].get(net, [])]
     for x in xs:
-        vertical("Metal4", x, min(levels) - 0.25, max(levels) + 0.25, SPINE_LINE)
+        vertical("Metal4", x, min(levels) - 0.2, max(levels) + 0.2, SPINE_LINE)
         for index in range(len(ROWS)):
             if net in track_y[index]:
                 for level in shield_y[index].get(net) or [track_y[index][net]]:
