@@ -10,7 +10,7 @@
 * plate. Only the falling edge is slowed: the weak PMOS charges az_b.
 xd1p  az_b  az   vdda vdda sg13_lv_pmos w=0.15u l=1.5u    $ slow pull-up: 5.0 ns at ff -20 C, 15.5 ns at ss 85 C
 xd1n  az_b  az   vssa vssa sg13_lv_nmos w=0.3u  l=0.13u
-xcd   az_b  vssa cap_cmim w=4.2u l=4.2u                      $ 26 fF delay load; the drawn az_b wiring adds about 6 fF
+xcd   az_b  vssa cap_cmim w=4.2u l=4.2u                  $ 26 fF delay load; the drawn az_b wiring adds about 6 fF
 xd2p  az_late az_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xd2n  az_late az_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
