@@ -551,3 +551,139 @@ Cause
 
 Fix
    The bench fails only on an unannotated driver that has loads.
+
+8. Drawn comparator and sampler, third review's repairs
+========================================================
+
+8.1 Resolve bisection too slow
+------------------------------
+
+Symptom
+   The first bench timed from the trial edge searched the shortest lead
+   by bisection, each step a transient with its own auto-zero, too slow
+   for a bench that runs at three corners in CI.
+
+Cause
+   Every step repeated the auto-zero and the full-scale opposite residue
+   for one lead and one sign.
+
+Fix
+   One transient auto-zeroes each sign once and then decides at seven
+   leads, 500 ns down to 50 ns (resolve bench). The figure is the
+   shortest lead down to which every decision holds, plus the latch's
+   time there; the grid's steps are its resolution.
+
+8.2 A comparison in ngspice's let doing nothing
+-----------------------------------------------
+
+Symptom
+   A comparison written with < in a let gave no result; in a small deck
+   run with ngspice 45, "let c = a < b" left c reading 2.998e8.
+
+Cause
+   In a .control block the < is taken as input redirection from a file
+   named b, and the let is not run; c then reads as ngspice's built-in
+   constant, the speed of light.
+
+Fix
+   Every comparison in the benches is written with lt, gt, le and ge.
+
+8.3 Convert and agreement transients too long
+----------------------------------------------
+
+Symptom
+   With the extracted cells, the single transients of convert and
+   agreement ran for longer than the 300 s a run may take in CI's packing.
+
+Cause
+   Each converted every level back to back in one transient, so one
+   ngspice thread carried the whole bench.
+
+Fix
+   The level lists are cut into parts, each a transient of its own that
+   starts from a conversion of the previous level, run side by side. The
+   agreement bench takes one level list for both the transistors and the
+   model, with 127.25 and 127.75 LSB in one part so that the 128 carry is
+   crossed back to back.
+
+8.4 b6 line still coupled to b7
+-------------------------------
+
+Symptom
+   After b6 left the track between the two b7 lines, extraction of
+   dac_core still gives 20.0 fF from bottom6 to bottom7, against 29.3 fF
+   before.
+
+Cause
+   The rest is where the b6 line passes the b7 units' bottom-plate bars
+   in the array, not the parallel run.
+
+Fix
+   None: the weights bench's group weights and carry DNL take the
+   extracted coupling, and their rows are met. It adds switching charge
+   that settles within the trial.
+
+8.5 Latch Metal4 spine ends
+---------------------------
+
+Symptom
+   DRC of the first drawn latch reported M4.b, the Metal4 space, where
+   the tail and rst spines stand on one axis.
+
+Cause
+   Each spine ran 0.25 um past its last via, so the two ends on the same
+   x came closer than the rule allows.
+
+Fix
+   The spines end 0.2 um past their vias (the via enclosure still holds);
+   DRC is 0 (latch configuration).
+
+8.6 Sampler opening moved by the drawn delay wiring
+---------------------------------------------------
+
+Symptom
+   With the sampler drawn, the az_b node carried about 6 fF of wiring on
+   top of its 38 fF delay capacitor, and the sampler opened later after
+   az.
+
+Cause
+   The delay is the weak pull-up's current into the az_b capacitance, so
+   it grows with every femtofarad of wire.
+
+Fix
+   The delay capacitor is 4.2 um x 4.2 um (26 fF), so with the wiring the
+   load is near its schematic figure. The opening still lies outside its
+   5 to 15 ns window at the two extreme crossings (doc/crossings.rst,
+   section 4.1), as before, and stays listed in signoff/pending.
+
+8.7 Sampler gate lines beside the input straps
+----------------------------------------------
+
+Symptom
+   In the first sampler layout the TG's gate lines ran beside the Metal2
+   straps of vin and vin_bus from the NMOS to the PMOS.
+
+Cause
+   Each gate was contacted on the far side of its device and led past the
+   straps, so every sampler edge coupled onto the input.
+
+Fix
+   The straps are Metal2 over each device and Metal4 between the rows,
+   and the gates are contacted on the inner side, beside no strap.
+
+8.8 Planted start-up fault no longer reaching the benches
+---------------------------------------------------------
+
+Symptom
+   Once the preamp was drawn, its planted fault, which left the start-up
+   injector out of the schematic, no longer reached the start-up bench of
+   the converter.
+
+Cause
+   The converter's benches take the preamp's extracted netlist, which
+   still held the injector drawn in the layout.
+
+Fix
+   The planted fault leaves the injector out of the schematic and the
+   layout (tests/faults/startup_injector_missing.patch), and the
+   bias_startup row catches it.
