@@ -46,9 +46,12 @@ $(MODEL_BIN): $(MODEL_SRC)
 	cp build/model/obj/Vmodel_tb $@
 
 # Each drawn cell is one klayout.db script that writes build/gds/CELL.gds.
+# The kit's PCell library writes its preprocessed modules under TMPDIR by
+# fixed names and deletes them after use, so each run takes a folder of its
+# own, or two builds side by side delete each other's files.
 build/gds/%.gds: layout/%.py
-	@mkdir -p $(dir $@)
-	$(KLAYOUT) -r $<
+	@mkdir -p $(dir $@) build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -r $<
 
 # ---- sequencer through ORFS -------------------------------------------------
 flow: $(FLOW_ODB)
@@ -60,8 +63,8 @@ $(FLOW_ODB): $(FLOW_SRC)
 pictures: $(DRAWN_PNG)
 
 doc/img/%.png: layout/%_png.py build/gds/%.gds
-	@mkdir -p $(dir $@)
-	$(KLAYOUT) -r $<
+	@mkdir -p $(dir $@) build/tmp/$*_png
+	TMPDIR=$(abspath build/tmp/$*_png) $(KLAYOUT) -r $<
 
 # ---- datasheet plots ---------------------------------------------------------
 # Run outside CI, about 7 minutes on 3 cores. The model runs at the three
@@ -90,15 +93,23 @@ sim: build
 	signoff sim signoff/coeladder.toml $(BENCH) --corner $(CORNER)
 
 # ---- sign-off of every configuration ----------------------------------------
+# The converter's sign-off runs in the background, and the own tests and the
+# cells' sign-offs take the cores that its long transients leave free. Its
+# log is printed when it ends.
+CONVERTER := signoff/coeladder.toml
+
 test: build
-	@status=0; \
+	@mkdir -p build/test; status=0; \
+	signoff run $(CONVERTER) > build/test/coeladder.log 2>&1 & converter=$$!; \
 	$(MAKE) --no-print-directory rules-test || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory measure-test || status=1; \
 	$(MAKE) --no-print-directory bench-test || status=1; \
-	for config in $(CONFIGS); do \
+	for config in $(filter-out $(CONVERTER),$(CONFIGS)); do \
 	    signoff run $$config || status=1; \
 	done; \
+	wait $$converter || status=1; \
+	cat build/test/coeladder.log; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -9,7 +9,7 @@ source benches/model_params.sh
 # ---- levels (LSB) ---------------------------------------------------------------
 # The eight first-conversion code centres, and a quarter LSB either side of
 # the 128 carry, where a model weight error under half an LSB shows.
-levels=(2 37 73 110 / 128 165 201 253 / 127.25 127.75)
+levels=(2 37 / 73 110 / 128 165 / 201 253 / 127.25 127.75)
 carry=(127.25 127.75)
 
 # ---- transistors, beside the model's block runs -------------------------------

@@ -2,11 +2,6 @@ coeladder latch: decision on 1 mV at the latch input, latch alone
 * ============================================================================
 * latch.sp  strobe to comp for a 1 mV input of each sign
 * ============================================================================
-* Two latches, one at each end of the auto-zero level's range, each fed
-* through the preamp's 180 kohm output resistance and its wire. The input
-* is -1 mV at the first strobe (1.5 us), +1 mV at the second and -1 mV at
-* the third, so comp must rise after the second and fall after the third,
-* and stand until the next strobe.
 
 .include cells/latch.spice
 
@@ -22,6 +17,10 @@ vclk     clk_s     0 PULSE({vdd} 0 1.5u 2n 2n 498n 1u)
 vbias_en bias_en_s 0 PWL(0 0 1u 0 1.002u {vdd})
 
 * ---- input, preamp output resistance and wire -------------------------------
+* One latch sits at each end of the auto-zero level's range. The input is
+* -1 mV at the first strobe (1.5 us), +1 mV at the second and -1 mV at the
+* third, so comp must rise after the second, fall after the third, and
+* stand until the next strobe.
 vdiff diff 0 PWL(0 {-step} 2.01u {-step} 2.012u {step} 3.01u {step} 3.012u {-step})
 bp_low  ip_s_low  0 V={cm_low}  + 0.5*v(diff)
 bn_low  in_s_low  0 V={cm_low}  - 0.5*v(diff)

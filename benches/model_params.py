@@ -60,9 +60,10 @@ def parameters(run):
     ratio = number(noise, "rhigh_noise_ratio")
     if not RHIGH_NOISE_RANGE[0] <= ratio <= RHIGH_NOISE_RANGE[1]:
         raise BenchError(f"a lone rhigh unit makes {ratio:g} of its 4kTR, so .noise can't be trusted")
-    gap = number(noise, "tie_gap_v")
-    if abs(gap) > TIE_GAP_V:
-        raise BenchError(f"the open-loop noise run sits {1e3 * gap:.1f} mV off the balance level")
+    for node, name in (("top plate", "tie_gap_v"), ("hold node", "hold_gap_v")):
+        gap = number(noise, name)
+        if abs(gap) > TIE_GAP_V:
+            raise BenchError(f"the open-loop noise run's {node} sits {1e3 * gap:.1f} mV off its balance level")
     frozen = number(noise, "frozen_top_v") / sampling
     decision = number(noise, "decision_input_v")
     if not (frozen > 0 and decision > 0):

@@ -13,11 +13,13 @@ coeladder noise: comparator noise estimate from .noise
 *             its whole band, over its gain from the converter input
 *
 * With az open the top plate and the hold node have no DC path, so each is
-* tied to its balance level through 1 Gohm. That holds them within a few
-* mV against their leakage, and its pole near 100 Hz lies far below the
-* band that is integrated (about 4 uV of its own noise above 10 kHz). The latch's own noise, divided
-* by the preamp's gain, is not in the estimate. A lone rhigh unit is run
-* first to check that the kit's poly resistors make their 4kTR.
+* tied to its balance level through 1 Gohm, whose pole near 100 Hz lies far
+* below the band that is integrated (about 4 uV of its own noise above
+* 10 kHz). Leakage through the tie moves each node off its level (6.7 mV
+* at ff with the preamp extracted), so each tie is moved once by that gap.
+* The latch's own noise, divided by the preamp's gain, is not in the
+* estimate. A lone rhigh unit is run first to check that the kit's poly
+* resistors make their 4kTR.
 
 .include cells/dac_core.spice
 .include cells/preamp.spice
@@ -91,7 +93,17 @@ set frozen = "$&onoise_total"
 * ---- az open: decision noise -------------------------------------------------
 alter vaz dc = 0
 op
+* The leakage onto each node flows through its tie, so each tie is moved by
+* its node's gap once; the gap left after that is printed and checked.
+let top_tie  = $top_level  - (v(top) - $top_level)
+let hold_tie = $hold_level - (v(xpreamp.hold) - $hold_level)
+set top_tie  = "$&top_tie"
+set hold_tie = "$&hold_tie"
+alter vtie_top  dc = $top_tie
+alter vtie_hold dc = $hold_tie
+op
 set open_gap = "$&v(top)"
+set hold_gap = "$&v(xpreamp.hold)"
 ac lin 1 10k 10k
 let gain = mag(v(op) - v(on))
 set gain = "$&gain"
@@ -108,8 +120,9 @@ let decision_input_v  = $decision / $gain
 let top_level         = $top_level
 let tie_gap_v         = $open_gap - $top_level
 let hold_level        = $hold_level
+let hold_gap_v        = $hold_gap - $hold_level
 print rhigh_noise_ratio frozen_top_v preamp_gain decision_output_v decision_input_v
-print top_level hold_level tie_gap_v
+print top_level hold_level tie_gap_v hold_gap_v
 .endc
 
 .end

@@ -10,14 +10,16 @@ source benches/command_deck.sh
 converter_files
 deck power
 
-# ---- sequencer ------------------------------------------------------------
-bash benches/sequencer_power.sh "$run/sequencer" > "$run/sequencer_power.log" 2>&1 \
+# ---- sequencer, beside the analog run ---------------------------------------
+bash benches/sequencer_power.sh "$run/sequencer" > "$run/sequencer_power.log" 2>&1 &
+sequencer_job=$!
+
+# ---- analog run -------------------------------------------------------------
+simulate power || exit 1
+wait $sequencer_job \
     || { tail -20 "$run/sequencer_power.log"; echo "power.sh: sequencer power failed"; exit 1; }
 sequencer=$(grep -E '^sequencer_uw = [0-9]+\.[0-9]+$' "$run/sequencer_power.log" | awk '{print $3}') || true
 [ -n "$sequencer" ] || { echo "power.sh: sequencer_uw missing from sequencer_power.log"; exit 1; }
-
-# ---- run ------------------------------------------------------------------
-simulate power || exit 1
 cd "$run"
 
 for figure in analog_uw reference_uw analog_reference_uw; do

@@ -2,19 +2,10 @@ coeladder resolve: 1 mV decisions after a full-scale opposite residue
 * ============================================================================
 * resolve.sp  comparator decision time from the trial edge
 * ============================================================================
-* The phases come from PWL sources through kit buffers, not from the
-* sequencer, so each case can set its own trial pattern. The input sits at
-* the b7 trial level 0.498046875 V (8 - 1/32 units over 16) +/- 1 mV, and
-* each sign is auto-zeroed once, then decided seven times:
-*   plus:  az to 4 us; from 5 us every 2 us, trial 1111 (comp 0), then
-*          trial 1000 (comp 1) a lead before the next strobe
-*   minus: az 20..22 us; from 23 us every 2 us, trial 0000 (comp 1), then
-*          trial 1000 (comp 0) a lead before the next strobe
-* The leads shrink from the sequencer's own 500 ns to 50 ns. The ladder
-* turns on a cycle before each az opens, so C0 holds vref/32.
 
 .include cells/coeladder_analog.spice
 
+* b7 trial level (8 - 1/32 units over 16), 1 mV either side
 .param trip=0.498046875 step=1m
 .param lead0=500n lead1=300n lead2=200n lead3=150n lead4=100n lead5=75n lead6=50n
 .param e=2n
@@ -26,6 +17,13 @@ vin vin_s 0 PWL(0 0 {tramp} {trip+step} 19u {trip+step} 19.005u {trip-step})
 rin vin_s vin 10k
 
 * ---- clock and phases ----------------------------------------------------
+* The phases come from PWL sources, not from the sequencer, so each case
+* sets its own trial pattern. Each sign is auto-zeroed once (az to 4 us,
+* and 20 to 22 us) and then decided at seven leads, 500 ns down to 50 ns.
+* Each decision follows a full-scale opposite residue: trial 1111 before
+* the plus decisions and 0000 before the minus ones, then 1000 a lead
+* before the strobe. The ladder turns on a cycle before each az opens, so
+* C0 holds vref/32.
 vclk      clk_s 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
 vbias_en  bias_en_s   0 PWL(0 0 1u 0 {1u+e} {vdd})
 vaz       az_s        0 PWL(0 {vdd} 4u {vdd} {4u+e} 0 20u 0 {20u+e} {vdd} 22u {vdd} {22u+e} 0)

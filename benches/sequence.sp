@@ -2,10 +2,6 @@ coeladder sequence: back-to-back conversions of up to four levels
 * ============================================================================
 * sequence.sp  back-to-back conversions of one part of a level list
 * ============================================================================
-* levels.spice, written beside the deck, gives count and level0 to level3
-* in LSB of vref/256. en rises right after the supply ramp, conversion k
-* starts at 3 us + 16 us k, and each level steps to the next at cycle
-* 5 + 200 ns, after az has opened. dout is read at cycle 14 + 500 ns.
 
 .include coeladder_analog_top.spice
 .include levels.spice
@@ -19,6 +15,9 @@ coeladder sequence: back-to-back conversions of up to four levels
 .include benches/converter.spice
 
 * ---- input through 10 kohm -----------------------------------------------
+* levels.spice, written beside the deck, gives count and level0 to level3
+* in LSB of vref/256. Conversion k starts at 3 us + 16 us k, and each level
+* steps to the next at cycle 5 + 200 ns, after az has opened.
 vin vin_s 0 PWL(
 + 0 0 {tramp}      {level0*lsb}
 + {3u+0*16u+tstep} {level0*lsb}  {3u+0*16u+tstep+tedge} {level1*lsb}
@@ -30,7 +29,9 @@ rin vin_s vin 10k
 vclk clk_s 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
 ven  en_s  0 PWL(0 0 0.8u 0 0.802u {vdd})
 
-.option method=gear reltol=1e-4
+* reltol 2e-4 moves the top plate by under 5 uV against 1e-4 at tt, ss and
+* ff (code 128), and saves a seventh of the run time.
+.option method=gear reltol=2e-4
 .csparam count={count} tstop={3u+count*16u} supply={vdd}
 
 .control

@@ -5,7 +5,9 @@ coeladder  8-bit 62.5 kS/s R-2R SAR ADC, IHP SG13G2
 coeladder is an 8-bit successive-approximation ADC for the housekeeping
 monitor of an optical-link transceiver. It digitizes the temperature,
 supply, laser-bias and received-power monitor voltages over 0 to 1.0 V at
-62.5 kS/s from a 1 MHz clock, and draws about 9 uW at 1.2 V. It is an R-2R
+62.5 kS/s from a 1 MHz clock, and draws 10.12 uW at 1.2 V and 27 C (6.23 uW
+from the analog supply and 1.46 uW from the reference on the transistors,
+2.43 uW for the routed sequencer; section 6). It is an R-2R
 charge-redistribution converter: a 4-bit binary cap_cmim array sets the
 upper nibble, four unit capacitors driven from the taps of a gated rhigh
 R-2R ladder set the lower nibble, and a half-LSB capacitor with offset
@@ -58,7 +60,11 @@ inside the IP.
 2. Operating conditions
 =======================
 
-Every figure of section 5 holds over the conditions below.
+The converter is designed for the conditions below. Each figure of
+section 5 is signed off at the corner of its row, named beside it; the
+crossings of these ranges that the three corners leave out were run on
+the blocks outside CI (Blocks at the crossings of the ranges), and the
+items they leave open are listed in section 8.
 
 .. list-table::
    :header-rows: 1
@@ -211,20 +217,23 @@ conversion of code 165 on the transistors.
 =============================
 
 The figures below come from the clean-clone CI run of this revision
-(`.ci/run`, which signs off signoff/coeladder.toml and signoff/dac_core.toml;
-run folders in build/signoff/coeladder). Each is tagged by its source:
+(`.ci/run`, which signs off the converter and each drawn cell). Each is
+tagged by its source:
 
-- X: transistors, with dac_core from its drawn layout (capacitance
-  extracted) and the other analog cells from their schematics, the
-  sequencer co-simulated where it acts
-- S: schematics alone (the preamp's own benches)
+- X: transistors, with dac_core, preamp, latch and sampler from their
+  drawn layouts (capacitance extracted) and dac_drive from its schematic,
+  the wires between the cells estimated, the sequencer co-simulated where
+  it acts
+- C: one drawn cell alone, extracted (the cell's own configuration)
 - M: the real-number model, with parameters from block runs on X at the
   same corner
 - R: the sequencer's routed netlist (OpenROAD, OpenSTA)
 - L: the sequencer's RTL in Icarus with the model
 
-The table gives the worst figure over tt (1.2 V, 27 C), ss (1.08 V, -20 C,
-wcs passives) and ff (1.32 V, 85 C, bcs passives), or the corner named.
+Each figure is the worst over the corners named beside it: tt (1.2 V,
+27 C), ss (1.08 V, -20 C, wcs passives) and ff (1.32 V, 85 C, bcs
+passives). A figure named at one corner was run at that corner only, as
+its row sets.
 
 .. list-table::
    :header-rows: 1
@@ -397,17 +406,54 @@ the analog supply and reference draw 46.3 nA at ff, 1.32 V and 85 C.
 7. Layout
 =========
 
-dac_core is drawn by layout/dac_core.py with the kit's PCells. The 21
-units sit common-centroid in the inner 5 x 5 of a 7 x 7 array on a
-13.6 um pitch, inside a ring of dummies. Each unit leaves for the switch
-row on its own Metal4 line under a vssa Metal5 mesh, and the top plate is
-joined by TopMetal2 straps. The ladder's 16 equal rhigh units stand beside
-the array and the bottom-plate switches form one row below it. The cell is
-131.2 x 135.1 um, with 0 DRC errors and an LVS match (signoff/dac_core.toml,
-CI run). The sequencer, through the stock sg13g2_stdcell flow, is 160 cells
-on a 110.3 x 110.3 um die.
+Four analog cells are drawn with the kit's PCells, each placed by
+explicit coordinates in its own layout script. Each cell has 0 DRC errors
+and an LVS match in its own configuration (CI run), and its extracted
+netlist (capacitance) is what every converter bench simulates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Cell
+     - Size
+     - Matching and wiring
+   * - dac_core
+     - 131.2 x 135.1 um
+     - 21 units common-centroid in the inner 5 x 5 of a 7 x 7 array on a
+       13.6 um pitch, inside a ring of dummies; each unit leaves for the
+       switch row on its own Metal4 line under a vssa Metal5 mesh; the top
+       plate is joined by TopMetal2 straps and led out on TopMetal2 to the
+       cell's top edge; the ladder's 16 equal rhigh units are interleaved
+       so that a linear gradient moves no tap ratio to first order, and
+       the bottom-plate switches form one row below the array
+   * - preamp
+     - 111.4 x 86.8 um
+     - input pair as a common-centroid quad with dummies; both rhigh loads
+       as mirrored halves side by side with dummies at the ends; mirrored
+       auto-zero T-switches; vx_az and hold on Metal3 with no clock or
+       bottom-plate line beneath; the 1.6 pF hold capacitor beside the
+       rows
+   * - latch
+     - 21.0 x 68.7 um
+     - StrongARM, NOR hold latch and clock gating in rows mirrored about
+       the cell's axis, both input legs crossing the same wires
+   * - sampler
+     - 26.6 x 21.3 um
+     - input transmission gate with its gates contacted on the inner side,
+       beside no strap of vin or vin_bus; the opening delay and its
+       4.2 x 4.2 um capacitor at the other end
+
+The sequencer, through the stock sg13g2_stdcell flow, is 160 cells on a
+110.3 x 110.3 um die.
 
 .. image:: img/dac_core.png
+
+.. image:: img/preamp.png
+
+.. image:: img/latch.png
+
+.. image:: img/sampler.png
 
 8. Verification
 ===============
@@ -437,7 +483,7 @@ faults are run as patches on a copy and each is caught in the CI run:
      - 18,335 failures
 
 The items still open are listed in signoff/pending: block budgets missed
-at the crossings of the operating ranges (doc/crossings.rst), the
+at the crossings of the operating ranges (Blocks at the crossings of the ranges), the
 sequencer's 2.0 uW share of the power, measurement code of several
 benches without its own tests, and the ladder's use as a calibration DAC
 toward 10 bits, which is not built.

@@ -653,8 +653,9 @@ Cause
 Fix
    The delay capacitor is 4.2 um x 4.2 um (26 fF), so with the wiring the
    load is near its schematic figure. The opening still lies outside its
-   5 to 15 ns window at the two extreme crossings (doc/crossings.rst,
-   section 4.1), as before, and stays listed in signoff/pending.
+   5 to 15 ns window at the two extreme crossings (Blocks at the crossings
+   of the ranges, section 4.1), as before, and stays listed in
+   signoff/pending.
 
 8.7 Sampler gate lines beside the input straps
 ----------------------------------------------
@@ -687,3 +688,22 @@ Fix
    The planted fault leaves the injector out of the schematic and the
    layout (tests/faults/startup_injector_missing.patch), and the
    bias_startup row catches it.
+
+8.9 Noise run off its balance level at ff
+-----------------------------------------
+
+Symptom
+   With the preamp extracted, the model and agreement benches gave no
+   parameters at ff: the open-loop noise run's top plate sat 6.7 mV off
+   its balance level, past the 5 mV that model_params.py accepts.
+
+Cause
+   With az open, the leakage onto the top plate at 85 C flows through its
+   1 Gohm tie, and the drawn cell's junctions leak more than the
+   schematic's estimate.
+
+Fix
+   The noise deck moves each tie (top plate and hold node) by its node's
+   gap once and checks the gap that is left, on both nodes: 0.20 mV and
+   0.21 mV at ff, the preamp's gain 5.276 against 5.258 before. The ties
+   stay at 1 Gohm, so their own noise is unchanged.

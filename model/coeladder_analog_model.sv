@@ -86,10 +86,11 @@ module coeladder_analog_model (
         offset_v         = 0.0;
         noise_decision_v = 0.0;
         noise_frozen_v   = 0.0;
-        // Not measured at the corner: about the resolve bench's strobe-to-comp
-        // time at ss, the slowest corner. comp is read 500 ns after the
-        // strobe, so no code depends on it.
-        resolve_ns       = 10.0;
+        // Not measured at the corner: a fixed assumption above the resolve
+        // bench's strobe-to-comp time at ss, the slowest corner (23.3 ns with
+        // the latch extracted). comp is read 500 ns after the strobe, so no
+        // code depends on it.
+        resolve_ns       = 25.0;
         noise_state      = 1;
         noise_on         = 1'b1;
         frozen_sum       = 0.0;

@@ -31,31 +31,38 @@ The cells are hand-written ngspice subcircuits, one block a file.
 
 | Cell | File | Contents |
 |---|---|---|
-| sampler | cells/sampler.spice | input TG, opened a few ns after az falls |
+| sampler | cells/sampler.spice | input TG, opened a few ns after az falls; drawn by layout/sampler.py |
 | dac_drive | cells/dac_drive.spice | break-before-make drivers of every bottom-plate switch, ladder gate driver |
 | dac_core | cells/dac_core.spice, cells/ladder.spice | 21 cap_cmim units, the gated rhigh ladder and the 30 switch transistors; drawn by layout/dac_core.py |
-| preamp | cells/preamp.spice | PMOS pair, rhigh loads, constant-gm bias with start-up, T-switch auto-zero, hold capacitor |
-| latch | cells/latch.spice | PMOS-input StrongARM, NOR hold latch, local clock gating |
+| preamp | cells/preamp.spice | PMOS pair, rhigh loads, constant-gm bias with start-up, T-switch auto-zero, hold capacitor; drawn by layout/preamp.py |
+| latch | cells/latch.spice | PMOS-input StrongARM, NOR hold latch, local clock gating; drawn by layout/latch.py |
 | coeladder_analog | cells/coeladder_analog.spice | the five cells and the estimated wire loads between them |
 | coeladder_seq | rtl/coeladder_seq.sv | 16-cycle sequencer, co-simulated in ngspice through d_cosim, and taken through the stock OpenROAD flow by flow/run.sh |
 | coeladder_analog_model | model/coeladder_analog_model.sv | real-number model of the analog top for the chip's simulations |
 
-## 2. DAC core layout
+## 2. Layout
 
-dac_core is drawn by `layout/dac_core.py` with the kit's PCells, placed by
-explicit coordinates. The 21 units sit common-centroid in the inner 5 x 5
-of a 7 x 7 array on a 13.6 um pitch, inside a ring of dummies. Each unit
-leaves for the switch row on its own Metal4 line under a vssa Metal5 mesh,
-and the top plate is joined by TopMetal2 straps, so every unit couples
-0.497 to 0.501 fF of wiring to the top plate. The ladder's 16 equal rhigh
-units stand beside the array, and the 29 bottom-plate switches form one row
-below it. The cell is 131.2 x 135.1 um.
+Four of the five analog cells are drawn, each by one klayout.db script in
+layout/ that places the kit's PCells at explicit coordinates and writes
+build/gds/CELL.gds. Every port and every net that a bench probes carries a
+label on metal.
 
-![dac_core](doc/img/dac_core.png)
+| Cell | Size | Matching and wiring |
+|---|---|---|
+| dac_core | 131.2 x 135.1 um | 21 units common-centroid in the inner 5 x 5 of a 7 x 7 array on a 13.6 um pitch, inside a ring of dummies; each unit on its own Metal4 line under a vssa Metal5 mesh; top plate on TopMetal2 straps, led out to the cell's top edge and labelled there; 16 equal rhigh ladder units interleaved so that a linear gradient cancels |
+| preamp | 111.4 x 86.8 um | input pair as a common-centroid quad with dummies; the two rhigh loads as mirrored halves side by side with dummies at the ends; mirrored auto-zero T-switches and ties; vx_az and hold on Metal3 with no clock or bottom-plate line beneath; the 1.6 pF hold capacitor beside the rows |
+| latch | 21.0 x 68.7 um | StrongARM and NOR hold latch in rows mirrored about the cell's axis, the input legs wired alike so that both inputs carry the same wire |
+| sampler | 26.6 x 21.3 um | input TG with its gates contacted on the inner side, beside no strap of vin or vin_bus; the delay stage and its 4.2 x 4.2 um capacitor at the other end |
 
-`signoff/dac_core.toml` signs the cell off alone (DRC, LVS, extraction and
-the ladder row), and `signoff/coeladder.toml` simulates its extracted
-netlist (capacitance) in every converter bench.
+![dac_core](doc/img/dac_core.png) ![preamp](doc/img/preamp.png)
+![latch](doc/img/latch.png) ![sampler](doc/img/sampler.png)
+
+`signoff/dac_core.toml`, `signoff/preamp.toml`, `signoff/latch.toml` and
+`signoff/sampler.toml` sign each cell off alone (DRC, LVS, extraction and
+one row on the cell), and `signoff/coeladder.toml` simulates their
+extracted netlists (capacitance) in every converter bench. dac_drive stays
+a schematic, and the wires between the cells are the estimated loads in
+cells/coeladder_analog.spice.
 
 ## 3. Results
 
@@ -151,20 +158,24 @@ pending list.
 `make sim BENCH=resolve CORNER=ss` runs one bench at one corner.
 
 `make build` writes the sequencer's co-simulation image, the model's
-Verilator build, the drawn core's GDS and the routed sequencer
+Verilator build, the drawn cells' GDS and the routed sequencer
 (`make flow`, through ORFS in `$FLOW_HOME`) into build/. `make test` first
 runs the project's own tests: the layout rule scripts on their drawn
-cases (`make rules-test`) and on the drawn core (`make rules`), which
+cases (`make rules-test`) and on every drawn cell (`make rules`), which
 measure LU.b and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and
-TM2.bR as a second reading beside the sign-off DRC, and the known-answer
+TM2.bR as a second reading beside the sign-off DRC; the known-answer
 tests of the measurement code (`make measure-test`: DNL, INL and SNDR,
-the weight arithmetic and the offset search). Longer runs stay outside
+the weight arithmetic, the offset search, and the codes of convert and
+agreement with their carry levels); and the benches run on copies with a
+planted slip (`make bench-test`: the output word, a ladder switch that
+never closes, a slowly drifting tap and a slowed preamp in resolve). It
+then signs off every configuration in `signoff/`. Longer runs stay outside
 CI, and their results are recorded in doc/crossings.rst: `make crossings`
 runs every cell's shortest bench at six crossings of the ranges,
 `make hold` the top-plate hold alone, and `make offset-draws` the offset
 over 200 draws. `make plots` runs the model and one first conversion and
 remakes the datasheet's plots (it installs matplotlib from PyPI into
-build/plots-venv); `make pictures` draws the core's picture.
+build/plots-venv); `make pictures` draws the cells' pictures.
 
 The project needs `signoff`, the sign-off command installed on this
 machine, with ngspice 45, Icarus Verilog, Verilator, KLayout with its
