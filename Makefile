@@ -93,20 +93,22 @@ sim: build
 	signoff sim signoff/coeladder.toml $(BENCH) --corner $(CORNER)
 
 # ---- sign-off of every configuration ----------------------------------------
-# The converter's sign-off runs in the background, and the own tests and the
-# cells' sign-offs take the cores that its long transients leave free. Its
-# log is printed when it ends.
+# The converter's sign-off runs in the background. The own tests and the
+# cells' sign-offs run at the lowest priority beside it, so they take only
+# the cores that its runs leave idle and do not slow them. Its log is
+# printed when it ends.
 CONVERTER := signoff/coeladder.toml
+BESIDE    := nice -n 19
 
 test: build
 	@mkdir -p build/test; status=0; \
 	signoff run $(CONVERTER) > build/test/coeladder.log 2>&1 & converter=$$!; \
-	$(MAKE) --no-print-directory rules-test || status=1; \
-	$(MAKE) --no-print-directory rules || status=1; \
-	$(MAKE) --no-print-directory measure-test || status=1; \
-	$(MAKE) --no-print-directory bench-test || status=1; \
+	$(BESIDE) $(MAKE) --no-print-directory rules-test || status=1; \
+	$(BESIDE) $(MAKE) --no-print-directory rules || status=1; \
+	$(BESIDE) $(MAKE) --no-print-directory measure-test || status=1; \
+	$(BESIDE) $(MAKE) --no-print-directory bench-test || status=1; \
 	for config in $(filter-out $(CONVERTER),$(CONFIGS)); do \
-	    signoff run $$config || status=1; \
+	    $(BESIDE) signoff run $$config || status=1; \
 	done; \
 	wait $$converter || status=1; \
 	cat build/test/coeladder.log; \

@@ -541,10 +541,10 @@ taking its parameters from those transistors at each corner.
 
 The signed-off converter was read again by two fresh readers, one on the
 circuits, benches, model and documents (D), one on the drawn core and its
-extracted netlist (G). Each finding below gives the fix made and the test
-or run that now covers it; the figures come from the CI run of this
-revision, with dac_core, preamp, latch and sampler extracted
-(capacitance) and dac_drive from its schematic.
+extracted netlist (G). The table below gives each finding with its fix
+and the test or run that now covers it. The figures come from the
+clean-clone CI run of this revision, with dac_core, preamp, latch and
+sampler extracted (capacitance) and dac_drive from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -561,64 +561,65 @@ revision, with dac_core, preamp, latch and sampler extracted
        from the full-scale opposite residue would still have read about
        10 ns.
      - serious
-     - The figure is timed from the DAC's trial edge: the shortest of
-       seven leads (500 down to 50 ns) down to which both signs of 1 mV
-       decide right and hold after the opposite full-scale residue, plus
-       the latch's time there. Strobe to comp stays as a second figure.
-     - resolve at ss: TBD_RESOLVE. Known-answer test: a copy with the
-       preamp's outputs loaded on purpose reads at least 50 ns later than
-       the design (bench-test, passed). Met.
+     - The figure is timed from the DAC's trial edge. It is the shortest
+       of seven leads (500 down to 50 ns) down to which both signs of
+       1 mV decide right and hold after the opposite full-scale residue,
+       plus the latch's time at that lead. Strobe to comp stays as a
+       second figure.
+     - resolve at ss reads TBD_RESOLVE. In the known-answer test a copy
+       with the preamp's outputs loaded on purpose reads at least 50 ns
+       later than the design (make bench-test, passed). Met.
    * - D2
      - The ladder bench read 0 ns for a load edge whose tap never moved,
        so a tap switch that never closed passed, and its static check
        covered n1 alone.
      - moderate
      - Every load edge must move its tap by a set minimum, or the edge
-       reads 9999 ns; each tap's ratio is checked against its own value.
-     - ladder at ss: TBD_LADDER. Known-answer tests: a b3 switch that
-       never closes reads 9999 ns, a tap drifting slowly reads past the
-       250 ns row (bench-test, passed). Met.
+       reads 9999 ns. Each tap's ratio is checked against its own value.
+     - ladder at ss reads TBD_LADDER. A b3 switch that never closes reads
+       9999 ns, and a tap drifting slowly reads past the 250 ns row
+       (make bench-test, passed). Met.
    * - D3
      - The agreement levels sat at code centres, so a model error under
        half an LSB read 0, and the level list was typed twice.
      - moderate
-     - One level list, passed to the transistors and the model, with two
-       levels 0.25 LSB either side of the 128 carry (127.25 and 127.75)
-       converted back to back in one part; a project row requires equal
+     - One level list is passed to the transistors and the model. It
+       holds 127.25 and 127.75 LSB, either side of the 128 carry, in one
+       transient, and the project row agreement_carry requires equal
        codes there.
-     - agreement at tt, ss and ff: TBD_AGREE. Known-answer tests of the
-       carry levels read on the right and wrong side
-       (tests/test_sequence_agreement.py, passed). Met.
+     - agreement at tt, ss and ff reads TBD_AGREE. The known-answer tests
+       read the carry levels on the right and the wrong side (make
+       measure-test, passed). Met.
    * - D4
      - The datasheet gave "about 9 uW" and said that every figure held
        over the whole operating range.
      - moderate
-     - 10.12 uW with its three sources; each figure stated at the corner
-       of its row, and the crossings of the ranges named as runs outside
-       CI.
+     - The total power is given with its three sources, and each figure
+       at the corner of its row. The crossings of the ranges are named as
+       runs outside CI.
      - Datasheet, sections 2, 5 and 6, read against the CI run. Done.
    * - D5
      - The offset bench's comment said that C0 holds n5, while the ladder
        gate is tied off and C0 sits at 0 V.
      - low
-     - Comment corrected; recovery from full scale is timed by D1.
+     - Comment corrected. Recovery from full scale is timed by D1.
      - Offset bench, read. Done.
    * - D6
      - The model's comp delay was a fixed 10 ns at every corner, while its
        header said that every parameter is measured at the corner.
      - low
-     - Stated in the model and the datasheet as a fixed assumption: the
-       model's comparator decides at the strobe plus 10 ns, which the
-       trial-edge figure of D1 bounds.
-     - Model header and datasheet, read. Done.
+     - The model and the datasheet state it as a fixed assumption of
+       25 ns, above the strobe-to-comp time at ss. The sequencer reads
+       comp 500 ns after the strobe, so no code depends on it.
+     - Model and datasheet, read. Done.
    * - D7
      - Fourteen benches' measurement code had no known-answer test.
      - moderate
-     - Known-answer tests for the output word of convert,
+     - Known-answer tests now cover the output word of convert,
        first_conversion and agreement, the codes and carry levels of
        convert and agreement, and the resolve and ladder readings. The
        rest stays listed by name as measurement_tests in signoff/pending.
-     - make bench-test and make measure-test, passed; the rest open.
+     - make bench-test and make measure-test, passed. The rest is open.
    * - D8
      - Several files opened with a summary of their steps and timing, and
        documents cited other documents by path.
@@ -626,29 +627,28 @@ revision, with dac_core, preamp, latch and sampler extracted
      - A style pass over every file this revision touches.
      - Read. Done.
    * - G1
-     - The top plate had no exit: its only label sat on the centre unit's
+     - The top plate had no exit. Its only label sat on the centre unit's
        TopMetal1, and the route to the preamp was an estimate.
      - moderate
-     - A TopMetal2 strap through the top dummy row to the cell's edge,
-       labelled top there.
-     - dac_core DRC 0, LVS match; top-plate wiring TBD_TOPW extracted;
-       weights rows met (TBD_WEIGHTS). Met.
+     - A TopMetal2 strap leads the top plate through the top dummy row to
+       the cell's edge, where it is labelled.
+     - dac_core gives DRC 0 and an LVS match, with 56.19 fF of extracted
+       top-plate wiring. The weights rows are met (TBD_WEIGHTS). Met.
    * - G2
      - The b6 line ran between two b7 lines for about 50 um and coupled
        29.3 fF to bottom7.
      - low
-     - b6 on the outer track. Extraction still gives 20.0 fF, where the
-       line passes the b7 units' bottom-plate bars (design note 8.4).
-     - weights bench on the extracted core: the coupling is in its group
-       weights and carry DNL, which meet their rows. Met.
+     - b6 runs on the outer track. Extraction still gives 20.0 fF, where
+       the line passes the b7 units' bottom-plate bars (design note 8.4).
+     - The weights bench takes the coupling into its group weights and
+       carry DNL, which meet their rows. Met.
    * - G3
      - The ladder repeated series, shunt, shunt in every stage, so a
        linear gradient gave every stage the same ratio error.
      - low
-     - Series and shunt units interleaved along the row, so a linear
-       gradient of sheet resistance moves no tap ratio to first order:
-       at worst 0.27 of the gradient across one unit pitch, against 6.2
-       for the old order (arithmetic beside the order in the layout
-       script).
-     - dac_core's ladder row and the converter's ladder bench, whose tap
-       ratios are each checked against their own value. Met.
+     - The series and shunt units are interleaved along the row. A linear
+       gradient of sheet resistance then moves a tap ratio by at most
+       0.27 of the gradient across one unit pitch, against 6.2 before, by
+       the arithmetic beside the order in the layout script.
+     - dac_core's ladder row and the converter's ladder bench check each
+       tap's ratio against its own value. Met.
