@@ -93,19 +93,20 @@ sim: build
 	signoff sim signoff/coeladder.toml $(BENCH) --corner $(CORNER)
 
 # ---- sign-off of every configuration ----------------------------------------
-# The converter's sign-off runs in the background. The own tests and the
-# cells' sign-offs run at the lowest priority beside it, so they take only
-# the cores that its runs leave idle and do not slow them. Its log is
-# printed when it ends.
+# The own short tests run first. The converter's sign-off then runs in the
+# background, and the known-answer benches and the cells' sign-offs run at
+# the lowest priority beside it, so they take only the cores that its runs
+# leave idle and do not slow them. Their configurations and copies carry a
+# longer patience for that reason. Its log is printed when it ends.
 CONVERTER := signoff/coeladder.toml
 BESIDE    := nice -n 19
 
 test: build
 	@mkdir -p build/test; status=0; \
+	$(MAKE) --no-print-directory rules-test || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory measure-test || status=1; \
 	signoff run $(CONVERTER) > build/test/coeladder.log 2>&1 & converter=$$!; \
-	$(BESIDE) $(MAKE) --no-print-directory rules-test || status=1; \
-	$(BESIDE) $(MAKE) --no-print-directory rules || status=1; \
-	$(BESIDE) $(MAKE) --no-print-directory measure-test || status=1; \
 	$(BESIDE) $(MAKE) --no-print-directory bench-test || status=1; \
 	for config in $(filter-out $(CONVERTER),$(CONFIGS)); do \
 	    $(BESIDE) signoff run $$config || status=1; \

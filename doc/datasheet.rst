@@ -5,9 +5,9 @@ coeladder  8-bit 62.5 kS/s R-2R SAR ADC, IHP SG13G2
 coeladder is an 8-bit successive-approximation ADC for the housekeeping
 monitor of an optical-link transceiver. It digitizes the temperature,
 supply, laser-bias and received-power monitor voltages over 0 to 1.0 V at
-62.5 kS/s from a 1 MHz clock, and draws 10.12 uW at 1.2 V and 27 C (6.23 uW
+62.5 kS/s from a 1 MHz clock, and draws 10.18 uW at 1.2 V and 27 C (6.29 uW
 from the analog supply and 1.46 uW from the reference on the transistors,
-2.43 uW for the routed sequencer; section 6). It is an R-2R
+and 2.43 uW for the routed sequencer, as section 6 gives). It is an R-2R
 charge-redistribution converter: a 4-bit binary cap_cmim array sets the
 upper nibble, four unit capacitors driven from the taps of a gated rhigh
 R-2R ladder set the lower nibble, and a half-LSB capacitor with offset
@@ -147,7 +147,8 @@ preamplifier is tied to its own drain through an auto-zero switch, the
 top plate on one side and a 1.6 pF hold capacitor on the other, so the
 preamp's offset is stored on the top plate and cancelled in every
 conversion. The
-measured converter-referred offset is about 1 mV at |mean| + 3 sigma.
+converter-referred offset is 1.08 mV at abs(mean) + 3 sigma over 30
+mismatch draws at tt (CI run, X).
 
 **Gated ladder.** The ladder is 160 kohm units of rhigh, 1 x 108 um, and
 draws 3.1 uA from vref while on. A PMOS gate (10 um, 0.11 % of 2R at ff)
@@ -226,7 +227,9 @@ tagged by its source:
   it acts
 - C: one drawn cell alone, extracted (the cell's own configuration)
 - M: the real-number model, with parameters from block runs on X at the
-  same corner
+  same corner. Its comp delay alone is a fixed 25 ns, above the 23.3 ns
+  strobe to comp at ss, and no code depends on it because comp is read
+  500 ns after the strobe.
 - R: the sequencer's routed netlist (OpenROAD, OpenSTA)
 - L: the sequencer's RTL in Icarus with the model
 
@@ -244,7 +247,7 @@ its row sets.
      - Figure
      - Corner, condition
      - Source
-   * - Code error, back-to-back conversions (nine levels)
+   * - Code error, back-to-back conversions (ten, in three parts)
      - 1 LSB
      - 0 LSB
      - tt, ss, ff
@@ -256,32 +259,43 @@ its row sets.
      - X
    * - Offset after auto-zero, input-referred, abs(mean) + 3 sigma
      - 3 mV
-     - 1.04 mV (mean -0.05 mV, 30 draws)
+     - 1.08 mV (mean 0.06 mV, sigma 0.34 mV, 30 draws)
      - tt, mismatch
      - X
-   * - Decision time for 1 mV after a full-scale residue
+   * - Decision time for 1 mV after a full-scale residue, from the
+       trial edge
      - 400 ns
-     - 10.3 ns
+     - 123.6 ns (100 ns lead and 23.6 ns to comp)
      - ss
      - X
+   * - Strobe to comp, 1 mV after a full-scale residue
+     -
+     - 23.3 ns
+     - ss
+     - X
+   * - Strobe to comp, latch alone, 1 mV
+     - 50 ns (cell budget)
+     - 30.4 ns
+     - ss
+     - C
    * - Ladder tap settling to 1 mV
      - 250 ns
-     - 127 ns (-20 C), 100 ns (85 C)
+     - 127.6 ns (-20 C), 100.8 ns (85 C)
      - ss
      - X
    * - DNL, worst of 200 mismatch draws
      - 0.5 LSB
-     - 0.376 (tt), 0.344 (ss), 0.408 (ff) LSB
+     - 0.360 (tt), 0.328 (ss), 0.392 (ff) LSB
      - tt, ss, ff
      - M
    * - INL, worst of 200 draws
      - 0.5 LSB (stretch)
-     - 0.231 (tt), 0.204 (ss), 0.267 (ff) LSB
+     - 0.216 (tt), 0.204 (ss), 0.263 (ff) LSB
      - tt, ss, ff
      - M
    * - SNDR, full-scale sine, worst of 200 draws
      - 47 dB (stretch)
-     - 49.48 (tt), 49.53 (ss), 49.31 (ff) dB
+     - 49.50 (tt), 49.55 (ss), 49.41 (ff) dB
      - tt, ss, ff
      - M
    * - Model against transistors, eight levels
@@ -289,29 +303,39 @@ its row sets.
      - 0 LSB
      - tt, ss, ff
      - M, X
+   * - Model against transistors, 127.25 and 127.75 LSB
+     - 0 LSB (project row)
+     - 0 LSB
+     - tt, ss, ff
+     - M, X
    * - Total power at 62.5 kS/s
      - 13 uW
-     - 10.12 uW
+     - 10.18 uW
      - tt
      - X, R
    * - Powered-down current, vdda and vref
      - 300 nA
-     - 46.3 nA
+     - 46.1 nA
      - ff
      - X
    * - Auto-zero loop phase margin
      - 60 deg
-     - 89.6 deg
+     - 88.9 deg
      - ss
-     - S
+     - X
    * - Bias start-up, from power-down and a supply ramp
      - 2 us
-     - 0.40 us
+     - 0.47 us
      - ss
-     - S
+     - X
+   * - Sampler resistance at mid-scale
+     - 20 kohm (cell budget)
+     - 1.81 kohm
+     - ss
+     - C
    * - Top plate, lowest and below vdda
      - -0.1 V, 0 V
-     - -0.046 V, 0.394 V
+     - -0.044 V, 0.395 V
      - ss
      - X
    * - Sequencer route violations
@@ -349,17 +373,17 @@ noise, divided by the preamp's gain, is not included.
      - ss
      - ff
    * - Frozen at az opening, rms
-     - 177 uV
-     - 153 uV
-     - 198 uV
+     - 174 uV
+     - 150 uV
+     - 194 uV
    * - At each decision, rms
-     - 219 uV
-     - 188 uV
-     - 271 uV
+     - 184 uV
+     - 158 uV
+     - 226 uV
    * - Comparator offset after auto-zero, no mismatch
-     - -86 uV
-     - 55 uV
-     - -164 uV
+     - 86 uV
+     - 195 uV
+     - 102 uV
 
 .. image:: img/dnl_inl.png
 
@@ -367,7 +391,7 @@ noise, divided by the preamp's gain, is not included.
 
 The DNL peaks at the 128 carry, where the eight b7 units meet the other
 eight. Its systematic part, from the measured group weights and the
-reference step, is 0.028 to 0.083 LSB (weights bench, X), and the rest is
+reference step, is 0.018 to 0.068 LSB (weights bench, X), and the rest is
 unit mismatch (0.14 % per cmim unit and 0.51 % per rhigh unit, the kit's
 figures).
 
@@ -385,7 +409,7 @@ slow input ramp at tt, 1.2 V and 27 C (power bench of the CI run).
      - Power
      - Source
    * - Analog supply (sampler, drivers, preamp, latch)
-     - 6.23 uW
+     - 6.29 uW
      - X, transient
    * - Reference (ladder while gated on, array charge)
      - 1.46 uW
@@ -395,13 +419,13 @@ slow input ramp at tt, 1.2 V and 27 C (power bench of the CI run).
      - R, OpenSTA report_power with activity from 12 back-to-back
        conversions of the routed netlist with the model
    * - Total
-     - 10.12 uW
+     - 10.18 uW
      -
 
 The sequencer figure is an upper bound. OpenSTA counts each flip-flop
 clock pin's default internal-power group on top of its conditional ones,
 and without those groups the same activity reads 1.57 uW. Powered down,
-the analog supply and reference draw 46.3 nA at ff, 1.32 V and 85 C.
+the analog supply and reference draw 46.1 nA at ff, 1.32 V and 85 C.
 
 7. Layout
 =========
@@ -458,9 +482,11 @@ The sequencer, through the stock sg13g2_stdcell flow, is 160 cells on a
 8. Verification
 ===============
 
-Every figure of section 5 is held by a row of signoff/coeladder.toml,
-which runs each bench at tt, ss and ff on every landing. Four planted
-faults are run as patches on a copy and each is caught in the CI run:
+Every figure of section 5 is held by a row of the converter's sign-off
+configuration or of a drawn cell's own, run on every landing at the
+corners named beside the figure. Five planted faults are run as patches
+on a copy, and the CI run catches each of them, as the table below
+gives.
 
 .. list-table::
    :header-rows: 1
@@ -469,12 +495,17 @@ faults are run as patches on a copy and each is caught in the CI run:
    * - Fault
      - Row
      - Reading
-   * - Start-up injector left out of the preamp bias
+   * - Start-up injector left out of the preamp bias, in the schematic
+       and the layout
      - bias_startup
-     - 7.38 us at ss
+     - 9.94 us at ss
+   * - az line drawn on Metal2 beneath the preamp's vx_az line (DRC and
+       LVS clean)
+     - offset
+     - 4.25 mV at tt, 30 draws
    * - b7 top plates drawn over their bottom-plate rims
      - weights_carry_dnl
-     - 0.47 to 0.62 LSB
+     - 0.44 to 0.60 LSB
    * - One b6 unit wired to the b5 line
      - dnl
      - 16.2 to 16.3 LSB
@@ -482,8 +513,8 @@ faults are run as patches on a copy and each is caught in the CI run:
      - sequencer_bench
      - 18,335 failures
 
-The items still open are listed in signoff/pending: block budgets missed
-at the crossings of the operating ranges (Blocks at the crossings of the ranges), the
-sequencer's 2.0 uW share of the power, measurement code of several
-benches without its own tests, and the ladder's use as a calibration DAC
-toward 10 bits, which is not built.
+The items still open are listed in signoff/pending. They are the block
+budgets missed at the crossings of the operating ranges (Blocks at the
+crossings of the ranges), the sequencer's 2.0 uW share of the power, the
+measurement code of several benches without known-answer tests, and the
+ladder's use as a calibration DAC toward 10 bits, which is not built.

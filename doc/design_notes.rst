@@ -707,3 +707,21 @@ Fix
    gap once and checks the gap that is left, on both nodes: 0.20 mV and
    0.21 mV at ff, the preamp's gain 5.276 against 5.258 before. The ties
    stay at 1 Gohm, so their own noise is unchanged.
+
+8.10 Two layout builds deleting each other's files
+--------------------------------------------------
+
+Symptom
+   Two planted faults whose builds redraw a cell failed in the same run,
+   one with "No such file or directory: /tmp/ptap1_code_pre.py" from the
+   kit's PCell library and the other with a PCell that came back empty.
+
+Cause
+   The kit's PCell library writes each preprocessed module under the
+   temporary folder by a fixed name and deletes it after loading, so two
+   KLayout runs side by side delete each other's files.
+
+Fix
+   Each layout script runs with TMPDIR set to a folder of its own under
+   build/tmp. Four cells built side by side with make -j4 then give the
+   same GDS as built one at a time (XOR of every layer empty).

@@ -566,7 +566,8 @@ sampler extracted (capacitance) and dac_drive from its schematic.
        1 mV decide right and hold after the opposite full-scale residue,
        plus the latch's time at that lead. Strobe to comp stays as a
        second figure.
-     - resolve at ss reads TBD_RESOLVE. In the known-answer test a copy
+     - resolve at ss reads 123.6 ns (a 100 ns lead and 23.6 ns
+       to comp), with strobe to comp 23.3 ns. In the known-answer test a copy
        with the preamp's outputs loaded on purpose reads at least 50 ns
        later than the design (make bench-test, passed). Met.
    * - D2
@@ -576,7 +577,8 @@ sampler extracted (capacitance) and dac_drive from its schematic.
      - moderate
      - Every load edge must move its tap by a set minimum, or the edge
        reads 9999 ns. Each tap's ratio is checked against its own value.
-     - ladder at ss reads TBD_LADDER. A b3 switch that never closes reads
+     - ladder at ss reads 127.6 ns at -20 C and 100.8 ns at
+       85 C. A b3 switch that never closes reads
        9999 ns, and a tap drifting slowly reads past the 250 ns row
        (make bench-test, passed). Met.
    * - D3
@@ -587,7 +589,8 @@ sampler extracted (capacitance) and dac_drive from its schematic.
        holds 127.25 and 127.75 LSB, either side of the 128 carry, in one
        transient, and the project row agreement_carry requires equal
        codes there.
-     - agreement at tt, ss and ff reads TBD_AGREE. The known-answer tests
+     - agreement at tt, ss and ff reads 0 LSB on every level and on both carry
+       levels. The known-answer tests
        read the carry levels on the right and the wrong side (make
        measure-test, passed). Met.
    * - D4
@@ -633,7 +636,8 @@ sampler extracted (capacitance) and dac_drive from its schematic.
      - A TopMetal2 strap leads the top plate through the top dummy row to
        the cell's edge, where it is labelled.
      - dac_core gives DRC 0 and an LVS match, with 56.19 fF of extracted
-       top-plate wiring. The weights rows are met (TBD_WEIGHTS). Met.
+       top-plate wiring. The weights rows are met (carry DNL 0.068 LSB,
+       weights_sign 0.107 %, weights_sum 0.015 %). Met.
    * - G2
      - The b6 line ran between two b7 lines for about 50 um and coupled
        29.3 fF to bottom7.

@@ -43,6 +43,14 @@ def bench(name, patch, corner, *extra):
     if patch:
         with open(os.path.join(CASES, patch)) as handle:
             subprocess.run(["patch", "-p1", "-s"], cwd=copy, stdin=handle, check=True)
+
+    # make test runs these copies at the lowest priority beside the
+    # converter's sign-off, so each time-out is stretched
+    config = os.path.join(copy, "signoff", "coeladder.toml")
+    with open(config) as handle:
+        text = handle.read()
+    with open(config, "w") as handle:
+        handle.write("patience = 4\n" + text)
     out = os.path.join(work, "out")
     done = subprocess.run(["signoff", "sim", "signoff/coeladder.toml", name, "--corner", corner,
                            "--out", out, *extra], cwd=copy, capture_output=True, text=True)

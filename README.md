@@ -68,82 +68,72 @@ cells/coeladder_analog.spice.
 
 The datasheet (doc/datasheet.rst) gives the design choices, timing,
 power and plots. The table below gives the figures of the `.ci/run` of
-this revision on a clean clone. Converter figures come from the
-transistors with dac_core extracted from its layout and the other cells
-from their schematics (the sign-off command prints these as "met on the
-schematic", since not every cell is drawn), model figures from the
-real-number model with parameters measured on those transistors at the
-same corner, and sequencer figures from its routed netlist or its RTL.
+this revision on a clean clone. "Four drawn" means the transistors with
+dac_core, preamp, latch and sampler from their layouts (capacitance
+extracted), dac_drive from its schematic and the wires between the cells
+estimated, so the sign-off command prints these rows as "met on the
+schematic". Model figures come from the real-number model with parameters
+measured on those transistors at the same corner, and sequencer figures
+from its routed netlist or its RTL.
 
 | Row | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| convert_typical | 1 LSB | 0 LSB | tt | convert | extracted core |
-| convert_corners | 1 LSB | 0 LSB at every corner | tt, ss, ff | convert | extracted core |
-| first_conversion | 1 LSB | 0 LSB in all 24 runs | tt, ss, ff, 8 codes | first_conversion | extracted core |
-| offset | 3 mV | 1.04 mV (mean -0.05 mV) | tt, 30 draws | offset | extracted core |
-| resolve | 400 ns | 10.3 ns | ss | resolve | extracted core |
-| ladder_settle | 250 ns | 127 ns (-20 C), 100 ns (85 C) | ss | ladder | extracted core |
-| dnl | 0.5 LSB | 0.408 LSB (0.376 tt, 0.344 ss) | ff | model | model |
-| inl (stretch) | 0.5 LSB | 0.267 LSB | ff | model | model |
-| sndr (stretch) | 47 dB | 49.31 dB | ff | model | model, noise from .noise |
-| model_agreement | 1 LSB | 0 LSB | tt, ss, ff | agreement | model and extracted core |
-| power | 13 uW | 10.12 uW (analog 6.23, reference 1.46, sequencer 2.43) | tt | power | extracted core, routed sequencer |
-| powerdown | 300 nA | 46.3 nA | ff | powerdown | extracted core |
-| autozero_pm | 60 deg | 89.6 to 95.8 deg | tt, ss, ff | autozero | schematic |
-| bias_startup | 2 us | 0.13 to 0.40 us | tt, ss, ff | startup | schematic |
+| convert_typical | 1 LSB | 0 LSB | tt | convert | four drawn |
+| convert_corners | 1 LSB | 0 LSB at every corner | tt, ss, ff | convert | four drawn |
+| first_conversion | 1 LSB | 0 LSB in all 24 runs | tt, ss, ff, 8 codes | first_conversion | four drawn |
+| offset | 3 mV | 1.08 mV (mean 0.06 mV, sigma 0.34 mV) | tt, 30 draws | offset | four drawn |
+| resolve | 400 ns | 123.6 ns from the trial edge (100 ns lead, strobe to comp 23.3 ns) | ss | resolve | four drawn |
+| ladder_settle | 250 ns | 127.6 ns (-20 C), 100.8 ns (85 C) | ss | ladder | four drawn |
+| dnl | 0.5 LSB | 0.392 LSB (0.360 tt, 0.328 ss) | ff | model | model |
+| inl (stretch) | 0.5 LSB | 0.263 LSB | ff | model | model |
+| sndr (stretch) | 47 dB | 49.41 dB | ff | model | model, noise from .noise |
+| model_agreement | 1 LSB | 0 LSB | tt, ss, ff | agreement | model and four drawn |
+| agreement_carry (project) | 0 LSB | 0 LSB at 127.25 and 127.75 LSB | tt, ss, ff | agreement | model and four drawn |
+| power | 13 uW | 10.18 uW (analog 6.29, reference 1.46, sequencer 2.43) | tt | power | four drawn, routed sequencer |
+| powerdown | 300 nA | 46.1 nA | ff | powerdown | four drawn |
+| autozero_pm | 60 deg | 88.9 to 95.5 deg | tt, ss, ff | autozero | preamp drawn |
+| bias_startup | 2 us | 0.21 to 0.47 us | tt, ss, ff | startup | preamp drawn |
 | sequencer_bench | 0 | 0 failures | - | sequencer | RTL and model |
 | sequencer_reset | 0 | 0 unknown outputs | - | sequencer_reset | RTL and model |
 | sequencer_route | 0 | 0 violations | - | sequencer_flow | routed netlist |
 | sequencer_setup, sequencer_hold | 0 ns | 19.63 ns, 0.131 ns | slow, fast, 5 % derate | sequencer_flow | routed netlist |
-| weights_carry_dnl (project) | 0.25 LSB | 0.083 LSB | ff | weights | extracted core |
-| weights_sign, weights_sum (project) | 0.2 %, 0.1 % | 0.031 %, 0.009 % | tt, ss, ff | weights | extracted core |
-| sampler_resistance (project) | 20 kohm | 1.81 kohm | ss | sampler | extracted core |
-| sampler_opening (project) | 5 to 15 ns | 5.8 to 12.1 ns | tt, ss, ff | sampler | extracted core |
-| break_before_make (project) | above 0 ns | 0.44 ns | ff | dac_drive | extracted core |
-| autozero_level (project) | 0.30 to 0.43 V | 0.321 to 0.418 V | tt, ss, ff | vaz | schematic |
-| top_plate_conversion (project) | 0.1 LSB | 0.045 LSB | ff, codes 2 and 253 | hold | extracted core |
-| top-plate range (project, four rows) | -0.1 V to vdda | -0.046 V lowest, 0.394 V or more below vdda | ss | convert, first_conversion | extracted core |
+| weights_carry_dnl (project) | 0.25 LSB | 0.068 LSB | ff | weights | four drawn |
+| weights_sign, weights_sum (project) | 0.2 %, 0.1 % | 0.107 %, 0.015 % | ss | weights | four drawn |
+| sampler_resistance (project) | 20 kohm | 1.81 kohm | ss | sampler | four drawn |
+| sampler_opening (project) | 5 to 15 ns | 6.2 to 12.5 ns | tt, ss, ff | sampler | four drawn |
+| break_before_make (project) | above 0 ns | 0.435 ns | ff | dac_drive | four drawn |
+| autozero_level (project) | 0.30 to 0.43 V | 0.321 to 0.418 V | tt, ss, ff | vaz | four drawn |
+| top_plate_conversion (project) | 0.1 LSB | 0.033 LSB | ff, codes 2 and 253 | hold | four drawn |
+| top-plate range (project, four rows) | -0.1 V to vdda | -0.044 V lowest, 0.395 V or more below vdda | ss | convert, first_conversion | four drawn |
 
-All four planted faults are caught in that run: the missing start-up
-injector reads 7.38 us on bias_startup, the b7 top plates drawn over their
-rims 0.47 to 0.62 LSB on weights_carry_dnl, one b6 unit wired to the b5
-line 16.3 LSB on dnl, and dl held through sampling 18,335 failures on
-sequencer_bench. Both configurations end in SIGNOFF PASS;
-`signoff/dac_core.toml` gives DRC 0, LVS 67 devices and 35 ports and the
-ladder at 127 ns at ss. The blocks at the crossings of the operating
-ranges are in doc/crossings.rst, the review in doc/design_review.rst and
-the failures met in doc/design_notes.rst.
+Each drawn cell's own configuration gives DRC 0 and an LVS match, and one
+row on the cell alone, as the table below gives. The extracted wiring is
+the capacitance that the extraction adds to the cell's nets.
 
-The run took 29.0 minutes on 8 cores and 8,643 s of user and system time,
-against a budget of 30 minutes and 12,000 core-seconds (an earlier
-clean-clone run of the same circuit, before the command benches shared
-their deck assembly, took 26.5 minutes and 8,264 s with the same figures).
-The single-thread runs, read from their run folders, add up as below
-(seconds).
+| Cell | Row | Limit | Figure | Corner | LVS | Extracted wiring |
+|---|---|---|---|---|---|---|
+| dac_core | ladder_settle | 250 ns | 127.6 ns | ss | 67 devices, 35 ports | 825.2 fF, of which 56.19 fF on the top plate (45.74 fF to vssa) |
+| preamp | bias_startup | 2 us | 0.468 us | ss | 47 devices, 8 ports | 325.3 fF |
+| latch | latch_decision | 50 ns | 30.4 ns | ss | 39 devices, 8 ports | 140.3 fF |
+| sampler | sampler_resistance | 20 kohm | 1.81 kohm | ss | 13 devices, 6 ports | 38.6 fF |
 
-| Bench | Runs | Seconds |
-|---|---|---|
-| agreement (block runs and one transient of eight conversions) | 3 | 1,949 |
-| convert | 3 | 1,670 |
-| first_conversion | 24 | 1,597 |
-| model (block runs and 200 draws) | 3 | 442 |
-| power | 1 | 326 |
-| offset | 30 | 280 |
-| weights | 3 | 279 |
-| powerdown | 1 | 123 |
-| ladder, hold, dac_drive, sampler, resolve | 12 | 440 |
-| startup, vaz, autozero, sequencer, sequencer_reset, sequencer_flow | 12 | 15 |
-| faults: b6 on the b5 line (rebuild, model at three corners) | 7 | 875 |
-| faults: b7 over its rims (rebuild, weights at three corners) | 11 | 526 |
-| faults: dl held (rebuild, sequencer bench) | 4 | 200 |
-| faults: start-up injector missing | 5 | 28 |
+All five planted faults are caught in that run: the missing start-up
+injector reads 9.94 us on bias_startup, the az line beneath vx_az
+4.25 mV on offset, the b7 top plates drawn over their rims 0.44 to
+0.60 LSB on weights_carry_dnl, one b6 unit wired to the b5 line 16.3 LSB
+on dnl, and dl held through sampling 18,335 failures on sequencer_bench.
+All five configurations end in SIGNOFF PASS. The blocks at the crossings
+of the operating ranges are in doc/crossings.rst, run with dac_core
+extracted before the comparator and sampler were drawn, the review in
+doc/design_review.rst
+and the failures met in doc/design_notes.rst.
 
-The build before the sign-off takes the sequencer through the flow in
-about 85 CPU-seconds. What stays open is in `signoff/pending`: block
-budgets missed at the crossings, the sequencer's 2.0 uW share of the
-power (2.43 uW from OpenSTA, an upper bound), measurement code of several
-benches without known-answer tests, and the calibration mode, which is not
-built.
+CI_TIME_TABLE
+
+What stays open is in `signoff/pending`: block budgets missed at the
+crossings, the sequencer's 2.0 uW share of the power (2.43 uW from
+OpenSTA, an upper bound), measurement code of several benches without
+known-answer tests, and the calibration mode, which is not built.
 
 ## 4. Use
 
