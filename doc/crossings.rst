@@ -235,18 +235,21 @@ note 6.1), which brought that case to 0.101 LSB.
 ========================
 
 ``make offset-draws`` ran the offset bench over 200 fixed-seed mismatch
-draws at tt, against the row's 30, with dac_core extracted and the preamp
-and latch from their schematics.
+draws at tt, against the row's 30, with dac_core, preamp and latch
+extracted from their layouts (capacitance). The table below sets it
+beside the row's 30 draws in the CI run of the same revision.
 
-=======================  ==========
-Figure                   Value
-=======================  ==========
-mean                     -0.060 mV
-sigma                    0.349 mV
-worst draw               -0.898 mV
-abs(mean) + 3 sigma      1.106 mV
-limit                    3 mV
-=======================  ==========
+=======================  ==========  ==========
+Figure                   200 draws   30 draws
+=======================  ==========  ==========
+mean                     0.095 mV    0.058 mV
+sigma                    0.329 mV    0.341 mV
+worst draw               0.914 mV    0.867 mV
+abs(mean) + 3 sigma      1.080 mV    1.080 mV
+limit                    3 mV        3 mV
+=======================  ==========  ==========
 
-An earlier run of the same target, before the T-switches, gave a mean of
--0.121 mV, a sigma of 0.361 mV, a worst draw of -1.320 mV and 1.204 mV.
+The 200 draws took 2,255 core-seconds (296 s on 8 cores). Before the
+comparator was drawn, the same target gave a mean of -0.060 mV, a sigma
+of 0.349 mV, a worst draw of -0.898 mV and 1.106 mV, with the preamp and
+latch from their schematics.

@@ -210,7 +210,10 @@ table below gives the conversion cycle by cycle.
 A low en clears every flop through its reset pin at once and is released
 through a two-flop synchronizer, so the first conversion starts at the
 third rising edge after en rises. The waveform below is one whole
-conversion of code 165 on the transistors.
+conversion of code 165 on the transistors. It and the two plots of
+section 5 were made by make plots on the revision signed off before the
+comparator and sampler were drawn (dac_core extracted, the other cells
+from their schematics), and were not remade for this revision.
 
 .. image:: img/top_plate.png
 

@@ -725,3 +725,31 @@ Fix
    Each layout script runs with TMPDIR set to a folder of its own under
    build/tmp. Four cells built side by side with make -j4 then give the
    same GDS as built one at a time (XOR of every layer empty).
+
+8.11 CI over its time with the cells extracted
+----------------------------------------------
+
+Symptom
+   With four cells extracted, make test took 36.5 minutes and 11,301
+   core-seconds on 8 cores, against the specification's 30-minute aim and
+   the 11,000 core-second budget. Run with the own tests beside the
+   converter at normal priority, a clean-clone CI took 30.5 minutes and
+   11,053 core-seconds, and at the lowest priority three runs of the
+   offset bench's own test passed their time-out unstarted.
+
+Cause
+   The own tests, the bench tests and the cells' sign-offs ran one after
+   another before the converter's sign-off. Run beside it at the same
+   priority, they slowed its transients, whose CPU time grew by about a
+   tenth. The dl fault also rebuilt the routed flow, which its row does
+   not read.
+
+Fix
+   The short own tests run first. The converter's sign-off then runs in
+   the background with the bench tests and the cells' sign-offs beside it
+   at the lowest priority, their time-outs stretched by patience 4. The
+   converter's transients run at reltol 2e-4 (under 5 uV on the top plate
+   against 1e-4 at tt, ss and ff, a seventh less time), agreement converts
+   in five parts of two levels, power computes the sequencer's share
+   beside its transient, and the dl fault remakes only the co-simulation
+   image. The clean-clone CI took 25.4 minutes and 9,167 core-seconds.

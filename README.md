@@ -128,7 +128,32 @@ extracted before the comparator and sampler were drawn, the review in
 doc/design_review.rst
 and the failures met in doc/design_notes.rst.
 
-CI_TIME_TABLE
+The run took 25.4 minutes on 8 cores and 9,167 s of user and system
+time, against the specification's aim of 30 minutes and a budget of
+11,000 core-seconds, so a 2-core machine needs about 77 minutes of CI's
+120. The converter's sign-off took 16.7 minutes for its rows and 6.7 for
+its faults. The core-seconds below were read bench by bench from every
+process's CPU time, sampled every 0.5 s during that run (9,214 s in all,
+against the 9,167 s that time reported).
+
+| Part | Runs | Core-seconds |
+|---|---|---|
+| agreement (model block runs, five transistor parts and the model, three corners) | 3 | 2,281 |
+| convert (three parts at three corners) | 3 | 1,732 |
+| first_conversion | 24 | 1,338 |
+| model (block runs and 200 draws) | 3 | 431 |
+| power | 1 | 338 |
+| weights | 3 | 297 |
+| offset | 30 | 280 |
+| resolve, ladder, hold, powerdown, dac_drive, sampler | 12 | 656 |
+| startup, vaz, autozero, sequencer, sequencer_reset, sequencer_flow | 12 | 29 |
+| faults: b6 on the b5 line (rebuild, model at three corners) | 3 | 393 |
+| faults: az beneath vx_az (rebuild, offset over 30 draws) | 30 | 315 |
+| faults: b7 over its rims (rebuild, weights at three corners) | 3 | 257 |
+| faults: start-up injector missing, dl held | 4 | 23 |
+| make bench-test (ladder and resolve on four copies, output word) | 5 | 376 |
+| dac_core, preamp, latch and sampler sign-offs | 4 | 175 |
+| build (flow, Verilator, GDS), rule scripts and measure-test | - | 293 |
 
 What stays open is in `signoff/pending`: block budgets missed at the
 crossings, the sequencer's 2.0 uW share of the power (2.43 uW from
