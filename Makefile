@@ -9,9 +9,9 @@ BENCH   ?= convert
 JOBS    ?= 4
 
 SEQUENCER_VVP := build/sim/coeladder_seq.vvp
-SEQUENCER_SRC := rtl/coeladder_seq.sv benches/cosim/coeladder_seq_cosim.sv
+SEQUENCER_SRC := rtl/coeladder_seq.sv benches/sequencer/coeladder_seq_cosim.sv
 SEARCH_VVP    := build/sim/offset_search.vvp
-SEARCH_SRC    := benches/cosim/offset_search.sv
+SEARCH_SRC    := benches/comparator/offset_search.sv
 MODEL_BIN     := build/model/Vmodel_tb
 MODEL_SRC     := rtl/coeladder_seq.sv model/coeladder_analog_model.sv benches/model/model_tb.sv
 DRAWN_CELLS   := dac_core preamp latch sampler
@@ -62,9 +62,9 @@ $(FLOW_ODB): $(FLOW_SRC)
 # ---- pictures for the docs --------------------------------------------------
 pictures: $(DRAWN_PNG)
 
-doc/img/%.png: layout/%_png.py build/gds/%.gds
+doc/img/%.png: layout/cell_png.py build/gds/%.gds
 	@mkdir -p $(dir $@) build/tmp/$*_png
-	TMPDIR=$(abspath build/tmp/$*_png) $(KLAYOUT) -r $<
+	TMPDIR=$(abspath build/tmp/$*_png) $(KLAYOUT) -rd cell=$* -r $<
 
 # ---- datasheet plots ---------------------------------------------------------
 # Run outside CI, about 7 minutes on 3 cores. The model runs at the three

@@ -368,7 +368,7 @@ the benches and documents follow.
        search, the gap, droop and settling figures) had no tests, so a
        factor of 2 or a reversed sign would pass unseen.
      - moderate
-     - The weight arithmetic moved into benches/weights_dnl.py; the offset
+     - The weight arithmetic moved into benches/dac/weights_dnl.py; the offset
        bench takes a known input offset for its test.
      - tests/test_weights_dnl.py (ideal weights, b6 and b5 swapped, b4
        half an LSB heavy, the worst of two unequal sign errors in both

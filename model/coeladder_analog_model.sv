@@ -12,7 +12,7 @@
 // comparator's offset and noise, both referred to the top plate by w_s.
 //
 // The parameters but the comp delay are measured at the corner of a run
-// (benches/model_params.py writes them) and loaded by load_parameters(). The
+// (benches/model/model_params.py writes them) and loaded by load_parameters(). The
 // defaults are the ideal converter. draw_mismatch() spreads the unit
 // capacitors and ladder units by the kit's mismatch figures with a fixed seed.
 
@@ -170,7 +170,7 @@ module coeladder_analog_model (
     endtask
 
     // ---- parameter file ----------------------------------------------------------
-    // One "name value" pair a line, as benches/model_params.py writes them.
+    // One "name value" pair a line, as benches/model/model_params.py writes them.
     task automatic load_parameters(input string path);
         integer file, count;
         string  name;

@@ -9,8 +9,8 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SEQUENCE = os.path.join(ROOT, "benches", "sequence.py")
-AGREEMENT = os.path.join(ROOT, "benches", "agreement.py")
+SEQUENCE = os.path.join(ROOT, "benches", "converter", "sequence.py")
+AGREEMENT = os.path.join(ROOT, "benches", "model", "agreement.py")
 
 results = []
 

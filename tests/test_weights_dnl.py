@@ -9,7 +9,7 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "weights_dnl.py")
+SCRIPT = os.path.join(ROOT, "benches", "dac", "weights_dnl.py")
 CASES = os.path.join(ROOT, "tests", "cases", "weights")
 
 results = []

@@ -7,7 +7,7 @@ output word: dout[7:0] patterns just past half the supply
 * wrong.
 
 .param vdd=1.2 pattern=0 high={0.55*vdd} low={0.45*vdd}
-.include ../../../benches/output_word.spice
+.include ../../../benches/converter/output_word.spice
 
 .param b7={floor(pattern/128) - 2*floor(pattern/256)}
 .param b6={floor(pattern/64)  - 2*floor(pattern/128)}

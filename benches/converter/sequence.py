@@ -10,7 +10,7 @@ Usage: sequence.py RUN LEVEL... with "/" between parts."""
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "dac"))
 from weights_dnl import BenchError, number, read_values  # noqa: E402
 
 

@@ -4,14 +4,14 @@
 # ============================================================================
 set -euo pipefail
 
-source benches/command_deck.sh
+source benches/common/command_deck.sh
 
 # ---- deck -----------------------------------------------------------------
 converter_files
-deck power
+deck converter/power
 
 # ---- sequencer, beside the analog run ---------------------------------------
-bash benches/sequencer_power.sh "$run/sequencer" > "$run/sequencer_power.log" 2>&1 &
+bash benches/sequencer/sequencer_power.sh "$run/sequencer" > "$run/sequencer_power.log" 2>&1 &
 sequencer_job=$!
 
 # ---- analog run -------------------------------------------------------------

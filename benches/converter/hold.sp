@@ -25,7 +25,7 @@ coeladder hold: top-plate droop with az open over one conversion
 .param drive={walk*vdd} b7={(1 - walk + walk*k7)*vdd}
 
 * ---- supplies and references ---------------------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 vin vin_s 0 PWL(0 0 {tramp} {level})
 rin vin_s vin 10k

@@ -9,7 +9,7 @@ ladder tap settling on dac_core
 .option method=gear reltol=1e-4
 
 * ---- supplies and reference ------------------------------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 * ---- input and top-plate load ------------------------------------------------------
 * vin sits at code 139, so the top plate stays near its start in every trial.

@@ -4,7 +4,7 @@
 # ============================================================================
 set -euo pipefail
 
-source benches/model_params.sh
+source benches/model/model_params.sh
 
 # ---- levels (LSB) ---------------------------------------------------------------
 # The eight first-conversion code centres, and a quarter LSB either side of
@@ -26,4 +26,4 @@ printf '%s\n' "${levels[@]}" | grep -v '^/$' > "$run/levels.txt"
     || { tail -5 "$run/model_tb.log"; echo "agreement.sh: the model run failed"; exit 1; }
 
 # ---- comparison -------------------------------------------------------------
-python3 "$root/benches/agreement.py" "$run/transistor.codes" "$run/levels.codes" "${carry[@]}"
+python3 "$root/benches/model/agreement.py" "$run/transistor.codes" "$run/levels.codes" "${carry[@]}"

@@ -11,17 +11,19 @@ run=$SIGNOFF_DIR
 
 # ---- deck assembly ----------------------------------------------------------
 # The deck's title line, signoff's header and cells, then the deck less its
-# own cell includes, in the run folder or the one given.
+# own cell includes, in the run folder or the one given. A deck is named by
+# its group and name (converter/power), and lands as NAME.sp.
 deck() {
-    local name=$1 dir=${2:-$run}
+    local path=$1 dir=${2:-$run}
+    local name=${path##*/}
     {
-        sed -n 1p "$root/benches/$name.sp"
+        sed -n 1p "$root/benches/$path.sp"
         cat "$SIGNOFF_HEADER"
         echo ".include $SIGNOFF_NETLIST"
         echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-        sed 1d "$root/benches/$name.sp" \
+        sed 1d "$root/benches/$path.sp" \
             | grep -v -i '^\.include cells/' \
-            | sed -e 's|^\.include benches/|.include |' \
+            | sed -e 's|^\.include benches/[a-z_]*/|.include |' \
                   -e 's|\$ROOT/build/sim/offset_search.vvp|./offset_search.vvp|'
     } > "$dir/$name.sp"
 }
@@ -33,9 +35,10 @@ converter_files() {
     local dir=${1:-$run}
     ln -sf "$root/build/sim/coeladder_seq.vvp" "$dir/coeladder_seq.vvp"
     sed 's|\$ROOT/build/sim/coeladder_seq.vvp|./coeladder_seq.vvp|' \
-        "$root/benches/sequencer_fixture.spice" > "$dir/sequencer_fixture.spice"
+        "$root/benches/sequencer/sequencer_fixture.spice" > "$dir/sequencer_fixture.spice"
     grep -v -i '^\.include' "$root/cells/coeladder_analog.spice" > "$dir/coeladder_analog_top.spice"
-    cp "$root/benches/supplies.spice" "$root/benches/converter.spice" "$root/benches/output_word.spice" "$dir/"
+    cp "$root/benches/common/supplies.spice" "$root/benches/converter/converter.spice" \
+       "$root/benches/converter/output_word.spice" "$dir/"
 }
 
 # ---- run ----------------------------------------------------------------------
@@ -67,7 +70,7 @@ sequence() {
         dir="$run/part$part"
         mkdir -p "$dir"
         converter_files "$dir"
-        deck sequence "$dir"
+        deck converter/sequence "$dir"
         levels_include "${part_levels[@]}" > "$dir/levels.spice"
         simulate sequence "$dir" &
         pids+=($!)
@@ -78,7 +81,7 @@ sequence() {
         wait "$pid" || status=1
     done
     [ $status -eq 0 ] || { echo "command_deck.sh: a part of the sequence failed"; return 1; }
-    python3 "$root/benches/sequence.py" "$run" "$@"
+    python3 "$root/benches/converter/sequence.py" "$run" "$@"
 }
 
 # count, then level0 to level3, the last level repeated

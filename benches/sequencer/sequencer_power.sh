@@ -21,7 +21,7 @@ done
 # The cell models' specify blocks are not supported by Icarus and are left
 # out, so the routed netlist runs with zero delays.
 iverilog -g2012 -o "$run/sequencer_power.vvp" \
-    "$root/benches/sequencer_power_tb.sv" \
+    "$root/benches/sequencer/sequencer_power_tb.sv" \
     "$root/model/coeladder_analog_model.sv" \
     "$result/6_final.v" \
     "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v" \
@@ -40,7 +40,7 @@ errors=$(grep -E '^code_errors = [0-9]+$' "$run/vvp.log" | awk '{print $3}') || 
 # ---- power ------------------------------------------------------------------
 FLOW_RESULT=$result FLOW_LIBERTY=$cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
 FLOW_SDC=$root/flow/constraint.sdc VCD_FILE=$run/sequencer.vcd VCD_SCOPE=sequencer_power_tb/sequencer \
-    sta -no_init -no_splash -exit "$root/benches/sequencer_power.tcl" > "$run/sta_power.log" 2>&1 \
+    sta -no_init -no_splash -exit "$root/benches/sequencer/sequencer_power.tcl" > "$run/sta_power.log" 2>&1 \
     || { tail -20 "$run/sta_power.log"; fail "sta stopped"; }
 if grep -E -q '^(Error|\[ERROR)|^Warning|\[WARNING' "$run/sta_power.log"; then
     grep -E '^(Error|\[ERROR)|^Warning|\[WARNING' "$run/sta_power.log" | head -5

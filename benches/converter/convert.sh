@@ -4,7 +4,7 @@
 # ============================================================================
 set -euo pipefail
 
-source benches/command_deck.sh
+source benches/common/command_deck.sh
 
 # ---- levels (codes), in three parts -------------------------------------------
 # 0 V to 0.988 V and back, code 15 followed by 0 V, and a set of levels

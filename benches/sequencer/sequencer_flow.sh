@@ -46,7 +46,7 @@ for corner in slow fast; do
     esac
     log=$run/sta_$corner.log
     FLOW_RESULT=$result FLOW_CORNER=$corner FLOW_LIBERTY=$liberty FLOW_SDC=$root/flow/constraint.sdc \
-        sta -no_init -no_splash -exit "$root/benches/sequencer_flow.tcl" > "$log" 2>&1 \
+        sta -no_init -no_splash -exit "$root/benches/sequencer/sequencer_flow.tcl" > "$log" 2>&1 \
         || { tail -20 "$log"; fail "sta stopped at the $corner corner"; }
     if grep -E -q '^(Error|\[ERROR)|^Warning|\[WARNING' "$log"; then
         grep -E '^(Error|\[ERROR)|^Warning|\[WARNING' "$log" | head -5

@@ -9,10 +9,10 @@ coeladder powerdown: analog and reference current with en low
 .include cells/coeladder_analog.spice
 
 * ---- supplies and references ---------------------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 * ---- sequencer, converter and output word -------------------------------
-.include benches/converter.spice
+.include benches/converter/converter.spice
 
 vin vin_s 0 PWL(0 0 {tramp} {0.5*vref})
 rin vin_s vin 10k

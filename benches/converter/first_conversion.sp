@@ -9,10 +9,10 @@ coeladder first_conversion: first conversion after enable from power-down
 .param level={code/256*vref}
 
 * ---- supplies and references ---------------------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 * ---- sequencer, converter and output word -------------------------------
-.include benches/converter.spice
+.include benches/converter/converter.spice
 
 * ---- input through 10 kohm -----------------------------------------------
 * The conversion starts at 3 us. At cycle 5 + 200 ns, after az has opened,

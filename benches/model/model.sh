@@ -4,7 +4,7 @@
 # ============================================================================
 set -euo pipefail
 
-source benches/model_params.sh
+source benches/model/model_params.sh
 model_parameters
 
 # ---- draws ------------------------------------------------------------------

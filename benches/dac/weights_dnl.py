@@ -2,7 +2,7 @@
 # ============================================================================
 # weights_dnl.py  group weights, their checks and the carries' DNL
 # ============================================================================
-"""Read the up and down weights that benches/weights.sp prints and report
+"""Read the up and down weights that benches/dac/weights.sp prints and report
 each group's weight, the worst disagreement between the two signs, the
 sampling units against the sum of their groups, and the systematic DNL of
 every bit's carry. Usage: weights_dnl.py [RUN_LOG], by default

@@ -9,10 +9,10 @@ coeladder sequence: back-to-back conversions of up to four levels
 .param tstep=5.2u tedge=5n lsb={vref/256}
 
 * ---- supplies and references ---------------------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 * ---- sequencer, converter and output word -------------------------------
-.include benches/converter.spice
+.include benches/converter/converter.spice
 
 * ---- input through 10 kohm -----------------------------------------------
 * levels.spice, written beside the deck, gives count and level0 to level3

@@ -22,7 +22,7 @@ coeladder offset: comparator trip point after one auto-zero
 .param lsb={2*span/1024}
 
 * ---- supplies and references ---------------------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 * ---- search --------------------------------------------------------------
 * The latch strobes on each clk fall; the search takes comp on the next

@@ -9,7 +9,7 @@ coeladder dac_drive: break-before-make gaps of every bottom-plate leg
 .option method=gear reltol=1e-4
 
 * ---- supplies and reference ---------------------------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 * ---- input and top plate ------------------------------------------------------
 vin   vin_src 0  PWL(0 0 {tramp} 0.5)

@@ -6,17 +6,17 @@
 # the weights, offset and noise decks at the corner of the run on the cells
 # that signoff supplies, and writes $SIGNOFF_DIR/model.params.
 
-source benches/command_deck.sh
+source benches/common/command_deck.sh
 
 model_parameters() {
     ln -sf "$root/build/sim/offset_search.vvp" "$run/offset_search.vvp"
-    cp "$root/benches/supplies.spice" "$run/"
+    cp "$root/benches/common/supplies.spice" "$run/"
 
-    for name in weights offset noise; do
-        deck $name
-        simulate $name || { echo "model_params.sh: the $name run failed"; return 1; }
+    for path in dac/weights comparator/offset comparator/noise; do
+        deck $path
+        simulate ${path##*/} || { echo "model_params.sh: the ${path##*/} run failed"; return 1; }
     done
 
-    python3 "$root/benches/model_params.py" "$run" > "$run/model.params" \
+    python3 "$root/benches/model/model_params.py" "$run" > "$run/model.params" \
         || { echo "model_params.sh: no parameters"; return 1; }
 }

@@ -8,10 +8,10 @@ coeladder sampler: input TG resistance and opening delay
 .param level=0.5
 
 * ---- TG resistance, sampler alone on a steady supply -------------------------
-.include benches/sampler_resistance.spice
+.include benches/sampler/sampler_resistance.spice
 
 * ---- opening in the converter, cycles 0 to 5 --------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 vin vin_s 0 PWL(0 0 {tramp} {level})
 rin vin_s vin 10k

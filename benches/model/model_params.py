@@ -9,7 +9,7 @@ Usage: model_params.py RUN_DIR"""
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "dac"))
 from weights_dnl import BenchError, evaluate, number, read_values  # noqa: E402
 
 REF_SOURCE_OHM = 100.0

@@ -8,10 +8,10 @@ coeladder sampler_tg: input TG resistance and opening delay, sampler alone
 .param level=0.5
 
 * ---- TG resistance, sampler alone on a steady supply -------------------------
-.include benches/sampler_resistance.spice
+.include benches/sampler/sampler_resistance.spice
 
 * ---- opening, loads as in the converter --------------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 vin     vin_s    0 PWL(0 0 {tramp} {level})
 rin     vin_s    vin 10k

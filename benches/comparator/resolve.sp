@@ -11,7 +11,7 @@ coeladder resolve: 1 mV decisions after a full-scale opposite residue
 .param e=2n
 
 * ---- supplies and references ---------------------------------------------
-.include benches/supplies.spice
+.include benches/common/supplies.spice
 
 vin vin_s 0 PWL(0 0 {tramp} {trip+step} 19u {trip+step} 19.005u {trip-step})
 rin vin_s vin 10k
