@@ -41,10 +41,33 @@ converter_files() {
        "$root/benches/converter/output_word.spice" "$dir/"
 }
 
+# ---- simulator slots ------------------------------------------------------------
+# The command benches start their parts side by side, and signoff runs the
+# benches of three corners at once, so without a limit the parts of convert
+# and agreement alone ask for more than twenty cores. Each simulation takes
+# one of as many lock files as there are cores, shared by every bench run
+# from this root, and holds it until its subshell exits.
+slots=${COELADDER_SLOTS:-$(nproc)}
+slot_dir="$root/build/slots"
+
+take_slot() {
+    local index
+    mkdir -p "$slot_dir"
+    while :; do
+        for ((index = 0; index < slots; index++)); do
+            exec {slot_fd}> "$slot_dir/$index"
+            flock -n "$slot_fd" && return 0
+            exec {slot_fd}>&-
+        done
+        sleep 1
+    done
+}
+
 # ---- run ----------------------------------------------------------------------
 simulate() {
     local name=$1 dir=${2:-$run}
-    ( cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1 ) || { tail -20 "$dir/$name.log"; return 1; }
+    ( take_slot && cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1 ) \
+        || { tail -20 "$dir/$name.log"; return 1; }
     if grep -E -q '^(Error|ERROR)|error:|Timestep too small|aborted' "$dir/$name.log"; then
         grep -E '^(Error|ERROR)|error:|Timestep too small|aborted' "$dir/$name.log" | head -5
         return 1

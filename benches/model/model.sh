@@ -11,9 +11,9 @@ model_parameters
 # One simulator process runs every draw: a slow ramp of 64 points a code
 # without noise for the static transfer, then a coherent full-scale sine
 # with the comparator noise estimate.
-"$root/build/model/Vmodel_tb" +parameters="$run/model.params" +mode=draws +out="$run" \
-    +draws=200 +ramp_points=16384 +sine_points=1024 +sine_cycles=127 +seed=1 \
-    +vref="${SIGNOFF_VREF:-1.0}" > "$run/model_tb.log" 2>&1 \
+( take_slot && "$root/build/model/Vmodel_tb" +parameters="$run/model.params" +mode=draws \
+    +out="$run" +draws=200 +ramp_points=16384 +sine_points=1024 +sine_cycles=127 +seed=1 \
+    +vref="${SIGNOFF_VREF:-1.0}" > "$run/model_tb.log" 2>&1 ) \
     || { tail -5 "$run/model_tb.log"; echo "model.sh: the model run failed"; exit 1; }
 
 # ---- figures ----------------------------------------------------------------
