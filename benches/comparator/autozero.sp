@@ -75,7 +75,10 @@ meas ac gain_db find gdb at=100
 meas ac ph_dc find ph at=100
 meas ac ugf_hz when gdb=0 fall=1
 meas ac ph_ugf find ph when gdb=0 fall=1
-let pm_deg = 180 + ph_ugf - ph_dc
+* The phase at 100 Hz already holds the first pole's lag there, so the
+* loop's DC phase is taken as the nearest multiple of 180 degrees.
+let ph_zero = 180*floor(ph_dc/180 + 0.5)
+let pm_deg = 180 + ph_ugf - ph_zero
 echo "pm_deg = $&pm_deg"
 .endc
 .end

@@ -27,14 +27,18 @@ bn_low  in_s_low  0 V={cm_low}  - 0.5*v(diff)
 bp_high ip_s_high 0 V={cm_high} + 0.5*v(diff)
 bn_high in_s_high 0 V={cm_high} - 0.5*v(diff)
 
+* Each input carries the converter's load on the preamp's on output, the
+* larger side: 21.2 fF of the preamp's extracted wiring and 14 fF of route
+* to the latch (xw_on in coeladder_analog), 35.2 fF in all.
+.param cload=35.2f
 rp_low  ip_s_low  ip_low  180k
 rn_low  in_s_low  in_low  180k
 rp_high ip_s_high ip_high 180k
 rn_high in_s_high in_high 180k
-cp_low  ip_low  0 14f
-cn_low  in_low  0 14f
-cp_high ip_high 0 14f
-cn_high in_high 0 14f
+cp_low  ip_low  0 {cload}
+cn_low  in_low  0 {cload}
+cp_high ip_high 0 {cload}
+cn_high in_high 0 {cload}
 
 * ---- latches, each with its own clock buffer and comp load -------------------
 xclk_low   clk_low     clk_s     vddd 0 sg13g2_buf_2
@@ -67,10 +71,12 @@ cw_high  comp_high 0 10f
 .meas tran t_plus_high  trig v(clk_high) val='0.5*vdd' fall=2 targ v(comp_high) val='0.5*vdd' rise=1 td=2.4u
 .meas tran t_minus_high trig v(clk_high) val='0.5*vdd' fall=3 targ v(comp_high) val='0.5*vdd' fall=1 td=3.4u
 
-* A wrong decision, or one that does not stand until the next strobe,
-* reads as the whole 500 ns evaluation phase.
-.meas tran right_low  param='(first_low < 0.5*vdd && plus_low > 0.5*vdd && minus_low < 0.5*vdd) ? 1 : 0'
-.meas tran right_high param='(first_high < 0.5*vdd && plus_high > 0.5*vdd && minus_high < 0.5*vdd) ? 1 : 0'
+* A wrong decision, one that does not stand until the next strobe, or a
+* comp that moves ahead of its strobe reads as the whole 500 ns evaluation
+* phase. The targets are searched from 100 ns before the strobe, so a comp
+* that moves early gives a negative delay.
+.meas tran right_low  param='(first_low < 0.5*vdd && plus_low > 0.5*vdd && minus_low < 0.5*vdd && t_plus_low > 0 && t_minus_low > 0) ? 1 : 0'
+.meas tran right_high param='(first_high < 0.5*vdd && plus_high > 0.5*vdd && minus_high < 0.5*vdd && t_plus_high > 0 && t_minus_high > 0) ? 1 : 0'
 .meas tran t_ns param='(right_low*right_high > 0.5) ? 1e9*max(max(t_plus_low, t_minus_low), max(t_plus_high, t_minus_high)) : 500'
 
 .end
