@@ -169,6 +169,7 @@ measure-test: build
 	python3 tests/test_offset_bench.py || status=1; \
 	python3 tests/test_meas.py || status=1; \
 	python3 tests/test_sequence_agreement.py || status=1; \
+	python3 tests/test_cell_answers.py || status=1; \
 	exit $$status
 
 # Benches run on copies of the project with planted slips: the output word,

@@ -39,9 +39,12 @@ save v(word) v(xadc.top)
 tran 5n $&tstop 0 20n
 
 * ---- codes ---------------------------------------------------------------
+* A find that fails keeps its last value, so each word is preset to -1,
+* which sequence.py refuses as no code.
 let k = 0
 while k lt count
   let t_read = 3u + 16u * k + 14.5u
+  let code = -1
   meas tran code find v(word) at=$&t_read
   echo "word$&k = $&code"
   let k = k + 1

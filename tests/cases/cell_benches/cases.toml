@@ -296,8 +296,8 @@ parts  = [{levels = [74], set = {word_0 = 74}},
           {levels = [110], stub = "sequence_unnamed.sp", set = {word_0 = 110}}]
 void   = ["top_min_v", "top_headroom_v"]
 
-# A find that fails in sequence.sp's loop keeps the last word, so the part's
-# log then repeats word0. The bench relies on simulate() to fail the part.
+# A transient that stops with an error fails its part in simulate(), and a
+# word that is not found reads -1 there, which sequence.py refuses.
 [[convert.case]]
 label  = "a part whose transient stops at 25 us, before its second word"
 parts  = [{levels = [146, 15], set = {word_0 = 146, word_1 = 15, abort_at = "25u"}},
