@@ -148,14 +148,15 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-# ---- own rule scripts (LU.b, wide-line space) -------------------------------
-rules: build
+# ---- rule scripts (LU.a, LU.b, wide-line space, kit antenna deck) -----------
+rules: $(DRAWN_GDS)
 	@status=0; \
 	for cell in $(DRAWN_CELLS); do \
 	    gds=build/gds/$$cell.gds; \
 	    test -f $$gds || { echo "rules: $$gds is missing"; status=1; continue; }; \
 	    $(PYTHON_EXE) layout/rule_latchup.py $$gds $$cell || status=1; \
 	    $(PYTHON_EXE) layout/rule_wide_space.py $$gds $$cell || status=1; \
+	    $(PYTHON_EXE) layout/rule_antenna.py $$gds $$cell || status=1; \
 	done; \
 	exit $$status
 

@@ -8,6 +8,8 @@
 * rst is low (evaluate) only for clk = 0, az = 0 and bias_en = 1.
 xgi_p   bias_off bias_en  vdda   vdda sg13_lv_pmos w=0.3u  l=0.13u
 xgi_n   bias_off bias_en  vssa   vssa sg13_lv_nmos w=0.15u l=0.13u
+xganta  vssa     bias_en  vssa   vssa sg13_lv_nmos w=0.3u  l=1u     $ gate area against the antenna ratio of the bias_en route
+xgantb  vssa     bias_en  vssa   vssa sg13_lv_nmos w=0.3u  l=1u
 xgn_p1  nor_a    clk      vdda   vdda sg13_lv_pmos w=0.6u  l=0.13u  $ three in series, slow rise is harmless
 xgn_p2  nor_b    az       nor_a  vdda sg13_lv_pmos w=0.6u  l=0.13u
 xgn_p3  eval     bias_off nor_b  vdda sg13_lv_pmos w=0.6u  l=0.13u

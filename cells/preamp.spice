@@ -42,7 +42,8 @@ xmsi   vbn   sup  inj  vdda sg13_lv_pmos w=0.3u l=0.13u
 * ---- input pair and loads ----------------------------------------------------
 * The pair is drawn as a common-centroid quad, each side in two halves with
 * the dummies (all terminals on cs) at the row ends. Each load is two
-* halves in series, joined at nla and nlb, between two dummies on vssa.
+* halves in series, joined at nla and nlb, drawn in the order la1 lb1 lb2
+* la2 between two dummies on vssa.
 xmt    cs    vbp  vdda vdda sg13_lv_pmos w=16u l=4u ng=8       $ 8 x xmp1: 4 uA tail, 0.7 nA off at ff
 xmpd1  cs    cs   cs   cs   sg13_lv_pmos w=8u l=0.25u ng=2
 xmpa1  op    vx   cs   cs   sg13_lv_pmos w=8u l=0.25u ng=2     $ 16u pair: gm/Id 22 at ff, pair sigma 1.6 mV

@@ -455,16 +455,20 @@ netlist (capacitance) is what every converter bench simulates.
        so that a linear gradient moves no tap ratio to first order, and
        the bottom-plate switches form one row below the array
    * - preamp
-     - 111.4 x 86.8 um
+     - 111.4 x 85.9 um
      - input pair as a common-centroid quad with dummies; both rhigh loads
-       as mirrored halves side by side with dummies at the ends; mirrored
-       auto-zero T-switches; vx_az and hold on Metal3 with no clock or
+       as series halves in the order la1 lb1 lb2 la2, so that a linear
+       gradient cancels, with dummies at the ends; mirrored auto-zero
+       T-switches; op and on with like neighbours and wiring (20.2 and
+       20.6 fF extracted); vx_az and hold on Metal3 with no clock or
        bottom-plate line beneath; the 1.6 pF hold capacitor beside the
        rows
    * - latch
      - 21.0 x 68.7 um
      - StrongARM, NOR hold latch and clock gating in rows mirrored about
-       the cell's axis, both input legs crossing the same wires
+       the cell's axis, both input legs crossing the same wires; two
+       0.3/1 um gates at the clock gating row's ends hold bias_en under
+       the antenna ratio
    * - sampler
      - 26.6 x 21.3 um
      - input transmission gate with its gates contacted on the inner side,

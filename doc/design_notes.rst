@@ -753,3 +753,87 @@ Fix
    in five parts of two levels, power computes the sequencer's share
    beside its transient, and the dl fault remakes only the co-simulation
    image. The clean-clone CI took 25.4 minutes and 9,167 core-seconds.
+
+9. Drawn comparator, fourth review's repairs
+============================================
+
+Figures are from the extracted layout, with the configuration named.
+
+9.1 Preamp loads mismatched by a gradient
+-----------------------------------------
+
+Symptom
+   The two rhigh loads stood in the order la1 la2 lb2 lb1, so a linear
+   gradient in sheet resistance across the bank mismatched the loads by
+   the whole gradient, an offset that the common-centroid pair does not
+   cancel.
+
+Cause
+   Each load's two series halves stood side by side, joined at the bottom
+   by a short Metal1 bar.
+
+Fix
+   The halves stand in the order la1 lb1 lb2 la2 between the dummies. The
+   nla joint runs on Metal2 over the nlb joint, which stays on Metal1.
+   DRC 0 and LVS match (preamp configuration).
+
+9.2 Unequal loads on the preamp outputs
+---------------------------------------
+
+Symptom
+   Extraction gave 18.8 fF on op and 21.2 fF on on, summed over every
+   other net, an uneven load on the latch's inputs.
+
+Cause
+   Above the pair, on ran between op and the vssa bus all the way to the
+   loads, while op faced open field on one side. Below the switches, op's
+   gate bus lay beside the aztie bus and on's did not, and the clamps'
+   strips were not mirror images, so op and on reached different buses.
+
+Fix
+   Over the pair the buses run cs, op, vssa, on, so each output has vssa
+   on one side. The two clamp gate buses share one track between the
+   aztie bus and the row below, and the right clamp is the mirror of the
+   left. Extraction gives 20.16 fF on op and 20.59 fF on on (preamp
+   configuration), with 0.62 fF from aztie to each.
+
+9.3 Latch bias_en over the antenna ratio
+----------------------------------------
+
+Symptom
+   The kit's antenna deck (Ant.b) flagged the latch's bias_en gates with
+   a cumulative ratio of 212.0 on Metal3 and 258.6 from Metal4 up,
+   against 200.
+
+Cause
+   bias_en drives only two small gates (0.0585 um2 together) but runs on
+   tracks in two channels and a Metal4 spine.
+
+Fix
+   Two NMOS gates of 0.3 um x 1 um on bias_en (xganta, xgantb), their
+   source and drain on vssa, stand at the ends of the clock gating row.
+   The ratio is 18.2, so the route at the converter's level may add about
+   120 um2 of metal before the limit. An n+ antenna diode (dantenna) was
+   tried first; with its model the latch bench at ss ran for more than
+   8 minutes without finishing, against 9 s without it, so it was left
+   out. The deck runs in `make rules` on every drawn cell and finds no
+   violation.
+
+9.4 Top-plate join left at the converter's level
+------------------------------------------------
+
+Symptom
+   The top plate reaches the preamp through two ports, vx at the input
+   gates and vx_az at the auto-zero switch, joined by name in
+   coeladder_analog, so neither the preamp's LVS nor its extraction sees
+   the wire between them.
+
+Cause
+   The autozero bench breaks the loop between these two ports, and the
+   autozero_pm row reads its phase margin from that break (note 1.3).
+
+Fix
+   None yet. A Metal4 link mirrored to the hold link joins the two buses
+   with DRC 0 and LVS match once the cell has a single vx port, but the
+   autozero bench then has nowhere to break the loop, so the link waits
+   for a loop measurement that needs no break at the gate.

@@ -148,12 +148,16 @@ ROWS = [
         ("xgn_p3", 0.6, 0.13, "nor_b", "bias_off", "eval"),
         ("xgr_p", 0.6, 0.13, "vdda", "eval", "rst"),
     ], [["nor_a", "nor_b"], ["bias_off"], ["eval"], ["rst"], ["bias_en"], ["clk"], ["az"], ["vdda"]]),
+    # xganta and xgantb only add gate area on bias_en, which keeps the
+    # converter's route to it under the kit's antenna ratio.
     ("nmos", [
+        ("xganta", 0.3, 1, "vssa", "bias_en", "vssa"),
         ("xgi_n", 0.15, 0.13, "vssa", "bias_en", "bias_off"),
         ("xgn_n1", 0.15, 0.13, "vssa", "clk", "eval"),
         ("xgn_n2", 0.15, 0.13, "eval", "az", "vssa"),
         ("xgn_n3", 0.15, 0.13, "vssa", "bias_off", "eval"),
         ("xgr_n", 0.3, 0.13, "vssa", "eval", "rst"),
+        ("xgantb", 0.3, 1, "vssa", "bias_en", "vssa"),
     ], [["bias_off"], ["eval"], ["rst"], ["bias_en"], ["clk"], ["az"], ["vssa"]]),
 ]
 

@@ -112,7 +112,7 @@ MOS = {
     "xsat":   ("nmos", 0.3, 0.13, 1, "mida", "aztie", "vssa"),
     "xsa2":   ("nmosHV", 2.0, 0.45, 1, "mida", "azs", "op"),
     "xmcla":  ("nmos", 1.0, 1.0, 1, "on", "op", "op"),
-    "xmclb":  ("nmos", 1.0, 1.0, 1, "op", "on", "on"),
+    "xmclb":  ("nmos", 1.0, 1.0, 1, "on", "on", "op"),
     "xsb2":   ("nmosHV", 2.0, 0.45, 1, "on", "azs", "midb"),
     "xsbt":   ("nmos", 0.3, 0.13, 1, "vssa", "aztie", "midb"),
     "xsb1":   ("nmosHV", 2.0, 0.45, 1, "midb", "azs", "hold"),
@@ -153,12 +153,12 @@ ROWS = [
      ["tie", "xmenbn", "xmenn", "xmpdn", "xmsr", "xmn2e", "tie", "xmazbn", "xmazsn", "xmtien",
       ("vdda", ["tie", "xmazbp", "xmazsp", "xmtiep", "xmenbp", "xmenp", "xmpdp", "xmse", "xmsi"])]),
     ("switch",
-     ["vssa", "azs", "aztie", "op", "on"],
+     ["vssa", "azs", "aztie", ("op", "on")],
      ["vx_az", "hold", "mida", "midb", "vssa", "op", "on"],
      ["tie", "xsa1", "xsat", "xsa2", "xmcla", "tie", "xmclb", "xsb2", "xsbt", "xsb1", "tie"]),
     ("quad",
      ["vx", "hold"],
-     ["cs", "op", "on", "vssa"],
+     ["cs", "op", "vssa", "on"],
      [("cs", ["tie", "xmpd1", "xmpa1", "xmpb1", "xmpb2", "xmpa2", "xmpd2", "tie"])]),
     ("tail",
      ["cs", "vbp"],
@@ -198,18 +198,25 @@ def finger_width(name):
 
 
 # ---- vertical plan -------------------------------------------------------------
+# A tuple in a bus list is one track shared by nets whose spans do not meet.
+def tracks(entry):
+    return entry if isinstance(entry, tuple) else (entry,)
+
+
 row_y = {}
 bus_y = {}
 cursor = BASE_Y
 for name, below, above, items in ROWS:
     flat = [item for entry in items for item in (entry[1] if isinstance(entry, tuple) else [entry])]
     height = max(finger_width(item) for item in flat if item in MOS)
-    for n, net in enumerate(reversed(below)):
-        bus_y[(name, "below", net)] = cursor + TRACK * n
+    for n, track in enumerate(reversed(below)):
+        for net in tracks(track):
+            bus_y[(name, "below", net)] = cursor + TRACK * n
     y = cursor + TRACK * (len(below) - 1) + 2.8
     row_y[name] = y
-    for n, net in enumerate(above):
-        bus_y[(name, "above", net)] = y + height + 1.6 + TRACK * n
+    for n, track in enumerate(above):
+        for net in tracks(track):
+            bus_y[(name, "above", net)] = y + height + 1.6 + TRACK * n
     cursor = y + height + 1.6 + TRACK * (len(above) - 1) + ROW_GAP
 
 reach = {key: [] for key in bus_y}
@@ -375,8 +382,9 @@ for name, below, above, items in ROWS:
 # ============================================================================
 # Left of the rows, every body ending at one height below the pair's load
 # buses. Each load is two halves in series, joined at the bottom, so the
-# bank stays as short as the rows; the halves of both loads mirror about
-# the bank's middle, and dummies stand at the ends.
+# bank stays as short as the rows. The halves stand in the order la1 lb1
+# lb2 la2, so a linear gradient in sheet resistance cancels between the
+# loads, and dummies stand at the ends.
 
 BANK_X    = 1.0
 BANK_STEP = 2.0
@@ -386,9 +394,9 @@ BANK_TOP  = 72.6
 BANK = [
     ("xrld1", "rhigh", 1.0, 63.5, "vssa", "vssa"),
     ("xrla1", "rhigh", 1.0, 63.5, "op", "nla"),
-    ("xrla2", "rhigh", 1.0, 63.5, "vssa", "nla"),
-    ("xrlb2", "rhigh", 1.0, 63.5, "vssa", "nlb"),
     ("xrlb1", "rhigh", 1.0, 63.5, "on", "nlb"),
+    ("xrlb2", "rhigh", 1.0, 63.5, "vssa", "nlb"),
+    ("xrla2", "rhigh", 1.0, 63.5, "vssa", "nla"),
     ("xrld2", "rhigh", 1.0, 63.5, "vssa", "vssa"),
     ("xrbh", "rhigh", 1.0, 53.5, "rbm", "rb"),
     ("xrbp1", "rppd", 0.5, 62.3, "rbm", "nbp"),
@@ -405,10 +413,16 @@ for index, (name, kind, width, length, upper, lower) in enumerate(BANK):
     for net, y in ((upper, bottom + length + 0.28), (lower, bottom - 0.28)):
         ends.setdefault(net, []).append((centre, y))
 
-# series joints at the lower ends, Metal1
+# series joints at the lower ends, Metal1, and Metal2 for nla, which
+# passes over the nlb joint
 for net in ("nla", "nlb", "nbp"):
     (x0, y), (x1, _) = sorted(ends[net])
-    horizontal("Metal1", y, x0 - 0.3, x1 + 0.3, 0.3)
+    if net == "nla":
+        via("Via1", x0, y)
+        via("Via1", x1, y)
+        horizontal("Metal2", y, x0 - 0.3, x1 + 0.3, 0.3)
+    else:
+        horizontal("Metal1", y, x0 - 0.3, x1 + 0.3, 0.3)
 
 # rbm: upper ends of rbh and rbp1
 (x0, y0), (x1, y1) = sorted(ends["rbm"])

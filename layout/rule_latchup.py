@@ -1,12 +1,14 @@
 # ============================================================================
-# rule_latchup.py  LU.b substrate tie distance of N+ active
+# rule_latchup.py  LU.a and LU.b tie distances of active
 # ============================================================================
 # Usage: $PYTHON_EXE layout/rule_latchup.py GDS [TOPCELL]
 #
 # Layers and derivations follow the kit's KLayout DRC deck (its common
 # derivations nactiv, pactiv, pwell, ptap and nact_fet) and the layer table
-# of SG13G2 Layout Rules, section 2. LU.b is section 7.2.2 of that document:
-# max. space from any portion of N+Activ inside PWell to a pSD-PWell tie.
+# of SG13G2 Layout Rules, section 2. LU.a and LU.b are section 7.2.2 of that
+# document:
+#   LU.a  max. space from any portion of P+Activ inside NWell to an nSD-NWell tie
+#   LU.b  max. space from any portion of N+Activ inside PWell to a pSD-PWell tie
 
 import math
 
@@ -20,7 +22,8 @@ NSD_BLOCK   = (7, 21)
 NWELL       = (31, 0)
 PWELL_BLOCK = (46, 21)
 
-# ---- LU.b -------------------------------------------------------------------
+# ---- limits -----------------------------------------------------------------
+LU_A_UM       = 20.0
 LU_B_UM       = 20.0
 DISK_VERTICES = 256
 
@@ -100,38 +103,47 @@ class Ties:
         return db.Region([convex_sum(piece, kernel) for piece in self.pieces])
 
 
-def worst_distance(n_active, ties, high):
+class WellTies:
+    """NWell ties, grown inside the well that holds them"""
+
+    def __init__(self, ties, wells):
+        # The kit grows each tie inside its NWell. A straight line within a
+        # convex well is that path, so a bent well stops the check.
+        self.parts = []
+        for well in wells.each():
+            if well.holes() or not well.is_convex():
+                raise RuntimeError(f"NWell {well.bbox()} is not convex, so LU.a can't be judged on it")
+            inside = ties & db.Region(well)
+            if not inside.is_empty():
+                self.parts.append((Ties(inside), db.Region(well)))
+
+    def grown(self, radius):
+        result = db.Region()
+        for ties, well in self.parts:
+            result += ties.grown(radius) & well
+        return result.merged()
+
+
+def worst_distance(active, ties, high):
     # Binary search on the tie growth, to one database unit
     low = 0
     while high - low > 1:
         middle = (low + high) // 2
-        if (n_active - ties.grown(middle)).is_empty():
+        if (active - ties.grown(middle)).is_empty():
             high = middle
         else:
             low = middle
     return high
 
 
-def check(layout, cell):
-    # ---- derived layers -----------------------------------------------------
-    activ       = gds_input.region(layout, cell, ACTIV)
-    psd         = gds_input.region(layout, cell, PSD)
-    nsd_block   = gds_input.region(layout, cell, NSD_BLOCK)
-    well_or_blk = gds_input.region(layout, cell, NWELL) + gds_input.region(layout, cell, PWELL_BLOCK)
-
-    n_active = ((activ - psd - nsd_block) - well_or_blk).merged()
-    ties     = ((activ & psd) - well_or_blk).merged()
-
-    # ---- LU.b ---------------------------------------------------------------
-    # Every part of an N+ shape is held to the limit, so a long N+ strip
-    # with a tie at one end only is caught.
-    limit = gds_input.to_dbu(layout, LU_B_UM)
-    grower = Ties(ties)
-    if ties.is_empty():
-        far = n_active.dup()
-    else:
-        far = n_active - grower.grown(limit)
-    failing = n_active.interacting(far)
+def tie_distance(layout, rule, active, ties, grower, limit_um, kind, active_name):
+    """Print one rule's figures and violations, return the violation count"""
+    name = rule.lower().replace(".", "_")
+    limit = gds_input.to_dbu(layout, limit_um)
+    # Every part of a shape is held to the limit, so a long strip with a
+    # tie at one end only is caught.
+    far = active.dup() if ties.is_empty() else active - grower.grown(limit)
+    failing = active.interacting(far)
 
     findings = []
     for polygon in failing.each():
@@ -140,26 +152,53 @@ def check(layout, cell):
     findings.sort()
 
     worst = None
-    if not n_active.is_empty() and not ties.is_empty():
+    if not active.is_empty() and not ties.is_empty():
         high = limit
-        if not far.is_empty():
-            extent = n_active.bbox() + ties.bbox()
+        if findings:
+            extent = active.bbox() + ties.bbox()
             high = int(math.ceil(math.hypot(extent.width(), extent.height()))) + 1
-        worst = worst_distance(n_active, grower, high) * layout.dbu
+        if (active - grower.grown(high)).is_empty():
+            worst = worst_distance(active, grower, high) * layout.dbu
 
-    # ---- report -------------------------------------------------------------
-    print(f"lu_b.n_active = {n_active.count()}")
-    print(f"lu_b.ties = {ties.count()}")
+    print(f"{name}.{active_name} = {active.count()}")
+    print(f"{name}.ties = {ties.count()}")
     if worst is not None:
-        print(f"lu_b.worst_distance_um = {worst:.3f}")
-    print(f"lu_b.limit_um = {LU_B_UM:g}")
-    print(f"lu_b.violations = {len(findings)}")
+        print(f"{name}.worst_distance_um = {worst:.3f}")
+    print(f"{name}.limit_um = {limit_um:g}")
+    print(f"{name}.violations = {len(findings)}")
     for _, _, where in findings:
-        print(f"violation  LU.b  Activ 1/0 N+ in PWell  beyond {LU_B_UM:g} um of a tie  {where}")
+        print(f"violation  {rule}  {kind}  beyond {limit_um:g} um of a tie  {where}")
+    return len(findings)
+
+
+def check(layout, cell):
+    # ---- derived layers -----------------------------------------------------
+    activ       = gds_input.region(layout, cell, ACTIV)
+    psd         = gds_input.region(layout, cell, PSD)
+    nsd_block   = gds_input.region(layout, cell, NSD_BLOCK)
+    nwell       = gds_input.region(layout, cell, NWELL)
+    well_or_blk = nwell + gds_input.region(layout, cell, PWELL_BLOCK)
+
+    n_plus = activ - psd - nsd_block
+    p_plus = activ & psd
+
+    # ---- LU.a ---------------------------------------------------------------
+    p_active   = (p_plus & nwell).merged()
+    well_ties  = (n_plus & nwell).merged()
+    violations = tie_distance(layout, "LU.a", p_active, well_ties, WellTies(well_ties, nwell),
+                              LU_A_UM, "Activ 1/0 P+ in NWell", "p_active")
+
+    # ---- LU.b ---------------------------------------------------------------
+    n_active = (n_plus - well_or_blk).merged()
+    ties     = (p_plus - well_or_blk).merged()
+    violations += tie_distance(layout, "LU.b", n_active, ties, Ties(ties),
+                               LU_B_UM, "Activ 1/0 N+ in PWell", "n_active")
+
     if ties.is_empty() and not n_active.is_empty():
         print(f"note: cell {cell.name} holds N+ active in PWell and no substrate tie")
-
-    return len(findings)
+    if well_ties.is_empty() and not p_active.is_empty():
+        print(f"note: cell {cell.name} holds P+ active in NWell and no NWell tie")
+    return violations
 
 
 if __name__ == "__main__":

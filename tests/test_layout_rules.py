@@ -1,5 +1,5 @@
 # ============================================================================
-# test_layout_rules.py  LU.b and wide-space scripts on drawn cases
+# test_layout_rules.py  latch-up, wide-space and antenna scripts on drawn cases
 # ============================================================================
 # Usage: $PYTHON_EXE tests/test_layout_rules.py
 
@@ -13,18 +13,28 @@ ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE_DIR  = os.path.join(ROOT, "build", "rule_cases")
 LATCHUP   = os.path.join(ROOT, "layout", "rule_latchup.py")
 WIDE      = os.path.join(ROOT, "layout", "rule_wide_space.py")
+ANTENNA   = os.path.join(ROOT, "layout", "rule_antenna.py")
+DECK_DIR  = os.path.join(ROOT, "tests", "cases", "antenna")
 
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 import rule_cases  # noqa: E402
 
 # ---- expected figures -------------------------------------------------------
-# Figures not named in a row must read 0 (every wide_space rule count, and
-# lu_b.violations).
+# Figures not named in a row must read 0 (every wide_space rule count,
+# lu_a.violations and lu_b.violations, and antenna.violations on the ant_
+# cases, the only ones given to the kit's deck).
 EXPECTED = {
     "lu_far":           {"lu_b.violations": 1, "lu_b.worst_distance_um": 25.0},
     "lu_near":          {"lu_b.worst_distance_um": 15.0},
     "lu_nwell":         {"lu_b.n_active": 1, "lu_b.worst_distance_um": 15.0},
     "lu_untied":        {"lu_b.violations": 1, "lu_b.ties": 0},
+    "lu_a_far":         {"lu_a.violations": 1, "lu_a.worst_distance_um": 25.0},
+    "lu_a_near":        {"lu_a.worst_distance_um": 15.0},
+    "lu_a_pair":        {"lu_a.p_active": 2, "lu_a.worst_distance_um": 18.0},
+    "lu_a_pair_mirror": {"lu_a.p_active": 2, "lu_a.worst_distance_um": 18.0},
+    "lu_a_other_well":  {"lu_a.violations": 1, "lu_a.ties": 1},
+    "ant_long_poly":    {"antenna.violations": 1},
+    "ant_short_poly":   {},
     "m1_wide_020":      {"wide_space.M1.e": 1},
     "m1_wide_022":      {},
     "m1_narrow_020":    {},
@@ -83,10 +93,16 @@ rule_cases.write_all(CASE_DIR)
 for case, wanted in EXPECTED.items():
     gds = os.path.join(CASE_DIR, case + ".gds")
 
-    lu_wanted = {"lu_b.violations": 0}
-    lu_wanted.update({key: value for key, value in wanted.items() if key.startswith("lu_b.")})
+    lu_wanted = {"lu_a.violations": 0, "lu_b.violations": 0}
+    lu_wanted.update({key: value for key, value in wanted.items() if key.startswith(("lu_a.", "lu_b."))})
     code, figures, _ = run_script(LATCHUP, gds)
-    compare(f"{case} LU.b", figures, lu_wanted, code)
+    compare(f"{case} LU.a and LU.b", figures, lu_wanted, code)
+
+    if case.startswith("ant_"):
+        antenna_wanted = {"antenna.violations": 0}
+        antenna_wanted.update({key: value for key, value in wanted.items() if key.startswith("antenna.")})
+        code, figures, _ = run_script(ANTENNA, gds)
+        compare(f"{case} antenna", figures, antenna_wanted, code)
 
     wide_wanted = {f"wide_space.{rule}": 0 for rule in WIDE_RULES}
     wide_wanted.update({key: value for key, value in wanted.items() if key.startswith("wide_space.")})
@@ -94,6 +110,11 @@ for case, wanted in EXPECTED.items():
         value for key, value in wide_wanted.items() if key != "wide_space.violations")
     code, figures, _ = run_script(WIDE, gds)
     compare(f"{case} wide space", figures, wide_wanted, code)
+
+# ---- well that LU.a can't judge ---------------------------------------------
+code, figures, process = run_script(LATCHUP, os.path.join(CASE_DIR, "lu_a_bent_well.gds"))
+passed = code == 2 and not figures and process.stderr.startswith("error:")
+record("bent NWell LU.a", passed, "" if passed else f"exit {code}, {process.stderr.strip()}")
 
 # ---- top cell by name -------------------------------------------------------
 code, figures, _ = run_script(WIDE, os.path.join(CASE_DIR, "m1_wide_020.gds"), "m1_wide_020")
@@ -128,10 +149,26 @@ BAD_INPUTS = {
 }
 
 for label, arguments in BAD_INPUTS.items():
-    for script, tag in ((LATCHUP, "LU.b"), (WIDE, "wide space")):
+    for script, tag in ((LATCHUP, "LU.a and LU.b"), (WIDE, "wide space"), (ANTENNA, "antenna")):
         code, figures, process = run_script(script, *arguments)
         passed = code == 2 and not figures and process.stderr.startswith("error:")
         record(f"{label} {tag}", passed, "" if passed else f"exit {code}, {process.stderr.strip()}")
+
+# ---- antenna deck that can't be read ----------------------------------------
+# Stand-ins for the kit's deck, run on a clean case. Each must fail the
+# cell, never pass it.
+BAD_DECKS = {
+    "missing deck":         os.path.join(os.sep, "opt", "pdk", "nokit", "antenna.drc"),
+    "deck that stops":      os.path.join(DECK_DIR, "stops.drc"),
+    "no report":            os.path.join(DECK_DIR, "no_report.drc"),
+    "report with no rules": os.path.join(DECK_DIR, "empty_report.drc"),
+    "garbled report":       os.path.join(DECK_DIR, "garbled_report.drc"),
+}
+
+for label, deck in BAD_DECKS.items():
+    code, figures, process = run_script(ANTENNA, os.path.join(CASE_DIR, "ant_short_poly.gds"), "--deck", deck)
+    passed = code == 2 and not figures and process.stderr.startswith("error:")
+    record(f"{label} antenna", passed, "" if passed else f"exit {code}, {process.stderr.strip()}")
 
 # ---- summary ----------------------------------------------------------------
 passed = sum(results)

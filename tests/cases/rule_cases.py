@@ -10,6 +10,7 @@ import klayout.db as db
 
 # ---- kit layers -------------------------------------------------------------
 ACTIV     = (1, 0)
+GATPOLY   = (5, 0)
 PSD       = (14, 0)
 NWELL     = (31, 0)
 METAL1    = (8, 0)
@@ -57,6 +58,63 @@ def lu_nwell():
 
 def lu_untied():
     return draw([n_strip(15)])
+
+
+# ---- LU.a -------------------------------------------------------------------
+# The same plan inside NWell: an NWell tie (N+) at x = 0 to 1, a P+ strip
+# from x = 4.
+WELL_TIE = [(ACTIV, 0, 0, 1, 5), (NWELL, -1, -1, 30, 6)]
+
+
+def p_strip(far_edge_um):
+    return [(ACTIV, 4, 0, 1 + far_edge_um, 5), (PSD, 3.8, -0.2, 1.2 + far_edge_um, 5.2)]
+
+
+def lu_a_far():
+    return draw(WELL_TIE + p_strip(25))
+
+
+def lu_a_near():
+    return draw(WELL_TIE + p_strip(15))
+
+
+def lu_a_pair(mirrored):
+    # Strips 10 and 18 um from a tie between them, in either order
+    near, far = (-1, 1) if mirrored else (1, -1)
+    shapes = [(ACTIV, -0.5, 0, 0.5, 5), (NWELL, -25, -1, 25, 6)]
+    for side, reach in ((near, 10), (far, 18)):
+        x0, x1 = sorted((side * 3.5, side * (0.5 + reach)))
+        shapes += [(ACTIV, x0, 0, x1, 5), (PSD, x0 - 0.2, -0.2, x1 + 0.2, 5.2)]
+    return draw(shapes)
+
+
+def lu_a_other_well():
+    # The tie stands in a well of its own 3 um away, which can't serve the strip
+    return draw([(ACTIV, 0, 0, 1, 5), (NWELL, -1, -1, 2, 6),
+                 (ACTIV, 5, 0, 8, 5), (PSD, 4.8, -0.2, 8.2, 5.2), (NWELL, 4, -1, 9, 6)])
+
+
+def lu_a_bent_well():
+    # An L of two NWell boxes, where a straight line may leave the well
+    return draw(WELL_TIE + p_strip(15) + [(NWELL, -1, 5, 6, 30), (ACTIV, 2, 25, 5, 28),
+                                          (PSD, 1.8, 24.8, 5.2, 28.2)])
+
+
+# ---- antenna ----------------------------------------------------------------
+# A 0.13 x 0.3 um gate whose poly runs onto the field, beside a substrate
+# tie. The kit allows 200 times the gate's area of field poly (Ant.a).
+def gate_with_poly(poly_um):
+    return draw(TIE + [(ACTIV, 4, 0, 5, 0.3), (GATPOLY, 4.435, 0, 4.565, 0.3 + poly_um)])
+
+
+def ant_long_poly():
+    # 100 um of field poly, ratio 333
+    return gate_with_poly(100)
+
+
+def ant_short_poly():
+    # 5 um of field poly, ratio 17
+    return gate_with_poly(5)
 
 
 # ---- wide-line space --------------------------------------------------------
@@ -131,6 +189,14 @@ CASES = {
     "lu_near":          lu_near,
     "lu_nwell":         lu_nwell,
     "lu_untied":        lu_untied,
+    "lu_a_far":         lu_a_far,
+    "lu_a_near":        lu_a_near,
+    "lu_a_pair":        lambda: lu_a_pair(False),
+    "lu_a_pair_mirror": lambda: lu_a_pair(True),
+    "lu_a_other_well":  lu_a_other_well,
+    "lu_a_bent_well":   lu_a_bent_well,
+    "ant_long_poly":    ant_long_poly,
+    "ant_short_poly":   ant_short_poly,
     "m1_wide_020":      m1_wide_020,
     "m1_wide_022":      m1_wide_022,
     "m1_narrow_020":    m1_narrow_020,

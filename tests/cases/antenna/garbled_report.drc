@@ -1,0 +1,5 @@
+# ============================================================================
+# garbled_report.drc  antenna deck stand-in that writes a garbled report
+# ============================================================================
+
+File.write($report, "<report-database><categories><category>")

@@ -1,0 +1,5 @@
+# ============================================================================
+# no_report.drc  antenna deck stand-in that writes no report
+# ============================================================================
+
+source($input, $topcell)

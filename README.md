@@ -50,8 +50,8 @@ label on metal.
 | Cell | Size | Matching and wiring |
 |---|---|---|
 | dac_core | 131.2 x 135.1 um | 21 units common-centroid in the inner 5 x 5 of a 7 x 7 array on a 13.6 um pitch, inside a ring of dummies; each unit on its own Metal4 line under a vssa Metal5 mesh; top plate on TopMetal2 straps, led out to the cell's top edge and labelled there; 16 equal rhigh ladder units interleaved so that a linear gradient cancels |
-| preamp | 111.4 x 86.8 um | input pair as a common-centroid quad with dummies; the two rhigh loads as mirrored halves side by side with dummies at the ends; mirrored auto-zero T-switches and ties; vx_az and hold on Metal3 with no clock or bottom-plate line beneath; the 1.6 pF hold capacitor beside the rows |
-| latch | 21.0 x 68.7 um | StrongARM and NOR hold latch in rows mirrored about the cell's axis, the input legs wired alike so that both inputs carry the same wire |
+| preamp | 111.4 x 85.9 um | input pair as a common-centroid quad with dummies; the two rhigh loads as series halves in the order la1 lb1 lb2 la2, so that a linear gradient cancels, with dummies at the ends; mirrored auto-zero T-switches and ties; op and on with like neighbours and wiring (20.2 and 20.6 fF extracted); vx_az and hold on Metal3 with no clock or bottom-plate line beneath; the 1.6 pF hold capacitor beside the rows |
+| latch | 21.0 x 68.7 um | StrongARM and NOR hold latch in rows mirrored about the cell's axis, the input legs wired alike so that both inputs carry the same wire; two 0.3/1 um gates at the clock gating row's ends hold bias_en under the antenna ratio |
 | sampler | 26.6 x 21.3 um | input TG with its gates contacted on the inner side, beside no strap of vin or vin_bus; the delay stage and its 4.2 x 4.2 um capacitor at the other end |
 
 ![dac_core](doc/img/dac_core.png) ![preamp](doc/img/preamp.png)
@@ -177,8 +177,9 @@ Verilator build, the drawn cells' GDS and the routed sequencer
 (`make flow`, through ORFS in `$FLOW_HOME`) into build/. `make test` first
 runs the project's own tests: the layout rule scripts on their drawn
 cases (`make rules-test`) and on every drawn cell (`make rules`), which
-measure LU.b and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and
-TM2.bR as a second reading beside the sign-off DRC; the known-answer
+measure LU.a, LU.b and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f
+and TM2.bR as a second reading beside the sign-off DRC, and run the kit's
+antenna deck, which the sign-off DRC leaves out; the known-answer
 tests of the measurement code (`make measure-test`: DNL, INL and SNDR,
 the weight arithmetic, the offset search, and the codes of convert and
 agreement with their carry levels); and the benches run on copies with a
