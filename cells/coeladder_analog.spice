@@ -25,7 +25,7 @@ xdac     top vin_bus vref
 +        term_vin_on term_vin_off term_gnd_on b3_tap_on b3_gnd_on b2_tap_on b2_gnd_on
 +        b1_tap_on b1_gnd_on b0_tap_on b0_gnd_on half_tap_on half_gnd_on ladder_gate
 +        vdda vssa                                                dac_core
-xpreamp  top top op on az bias_en vdda vssa                       preamp
+xpreamp  top op on az bias_en vdda vssa                           preamp
 xlatch   op on comp clk az bias_en vdda vssa                      latch
 
 * ---- estimated wire loads ------------------------------------------------

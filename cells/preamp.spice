@@ -2,7 +2,7 @@
 * preamp.spice  auto-zeroed PMOS preamplifier with constant-gm bias
 * ============================================================================
 
-.subckt preamp vx vx_az op on az bias_en vdda vssa
+.subckt preamp vx op on az bias_en vdda vssa
 
 * ---- local drivers -----------------------------------------------------------
 xmenbn enb   bias_en vssa vssa sg13_lv_nmos w=0.3u l=0.13u
@@ -68,7 +68,7 @@ xmclb  on    on   op   vssa sg13_lv_nmos w=1u l=1u
 * would open a single switch for a few ns each period and drain the top
 * plate. The tie follows azs through one more inverter, so it closes only
 * after the halves have opened.
-xsa1   vx_az azs  mida vssa sg13_hv_nmos w=2u l=0.45u          $ loop UGF 0.89 MHz at ss 85 C 1.08 V, settled within az
+xsa1   vx    azs  mida vssa sg13_hv_nmos w=2u l=0.45u          $ loop UGF 0.89 MHz at ss 85 C 1.08 V, settled within az
 xsa2   mida  azs  op   vssa sg13_hv_nmos w=2u l=0.45u
 xsat   mida  aztie vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xsb1   hold  azs  midb vssa sg13_hv_nmos w=2u l=0.45u

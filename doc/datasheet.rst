@@ -459,10 +459,11 @@ netlist (capacitance) is what every converter bench simulates.
      - input pair as a common-centroid quad with dummies; both rhigh loads
        as series halves in the order la1 lb1 lb2 la2, so that a linear
        gradient cancels, with dummies at the ends; mirrored auto-zero
-       T-switches; op and on with like neighbours and wiring (20.2 and
-       20.6 fF extracted); vx_az and hold on Metal3 with no clock or
-       bottom-plate line beneath; the 1.6 pF hold capacitor beside the
-       rows
+       T-switches; op and on with like neighbours and wiring (20.3 and
+       20.6 fF extracted); vx joined from the auto-zero switch to the
+       input gates inside the cell by a Metal4 link mirrored to hold's;
+       vx and hold on Metal3 with no clock or bottom-plate line beneath;
+       the 1.6 pF hold capacitor beside the rows
    * - latch
      - 21.0 x 68.7 um
      - StrongARM, NOR hold latch and clock gating in rows mirrored about
@@ -506,8 +507,8 @@ gives.
        and the layout
      - bias_startup
      - 9.94 us at ss
-   * - az line drawn on Metal2 beneath the preamp's vx_az line (DRC and
-       LVS clean)
+   * - az line drawn on Metal2 beneath the preamp's vx line at the
+       auto-zero switch (DRC and LVS clean)
      - offset
      - 4.25 mV at tt, 30 draws
    * - b7 top plates drawn over their bottom-plate rims

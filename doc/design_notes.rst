@@ -823,17 +823,32 @@ Fix
 ------------------------------------------------
 
 Symptom
-   The top plate reaches the preamp through two ports, vx at the input
+   The top plate reached the preamp through two ports, vx at the input
    gates and vx_az at the auto-zero switch, joined by name in
-   coeladder_analog, so neither the preamp's LVS nor its extraction sees
+   coeladder_analog, so neither the preamp's LVS nor its extraction saw
    the wire between them.
 
 Cause
-   The autozero bench breaks the loop between these two ports, and the
-   autozero_pm row reads its phase margin from that break (note 1.3).
+   The autozero bench broke the loop between these two ports, and the
+   autozero_pm row read its phase margin from that break (note 1.3).
 
 Fix
-   None yet. A Metal4 link mirrored to the hold link joins the two buses
-   with DRC 0 and LVS match once the cell has a single vx port, but the
-   autozero bench then has nowhere to break the loop, so the link waits
-   for a loop measurement that needs no break at the gate.
+   The preamp has a single port vx. A Metal4 link mirrored to the hold
+   link joins the switch row's vx bus to the gates' bus inside the cell.
+   The loop is now broken in a copy of the netlist. The autozero bench
+   is a command bench (autozero.sh), and preamp_break.py adds to a copy
+   of the netlist that signoff supplies the subcircuit preamp_break, the
+   preamp with the gates of the pair's four fingers moved from vx to a
+   port of their own. The deck drives that port through the same
+   inductor and capacitor as before. The script stops when it finds no
+   preamp or any other number of gate fingers on vx.
+
+   The preamp configuration gives DRC 0, an LVS match with 7 ports and
+   bias_startup 0.475 us at ss. Extraction puts 20.26 fF on op, 20.59 fF
+   on on and 5.95 fF on vx, against 20.16, 20.59 and 4.77 fF (vx) plus
+   0.58 fF (vx_az) before. In the converter configuration the phase
+   margin is 93.5, 89.0 and 95.5 deg at tt, ss and ff, against 93.5,
+   88.8 and 95.5 deg with the old break, so no corner moves by more than
+   0.2 deg. The nominal offset is -0.09 mV and the auto-zero level
+   0.382 V at tt. The planted az fault now runs beneath the switch row's
+   vx line, couples 3.24 fF and reads 3.09 mV on offset_mean at tt.

@@ -108,7 +108,7 @@ MOS = {
     "xmp2":   ("pmos", 2.0, 4.0, 1, "vdda", "vbp", "vbp"),
     "xmsu":   ("pmos", 2.0, 4.0, 1, "vdda", "vbp", "sup"),
     # T-switches and clamps, mirrored about the pair's axis
-    "xsa1":   ("nmosHV", 2.0, 0.45, 1, "vx_az", "azs", "mida"),
+    "xsa1":   ("nmosHV", 2.0, 0.45, 1, "vx", "azs", "mida"),
     "xsat":   ("nmos", 0.3, 0.13, 1, "mida", "aztie", "vssa"),
     "xsa2":   ("nmosHV", 2.0, 0.45, 1, "mida", "azs", "op"),
     "xmcla":  ("nmos", 1.0, 1.0, 1, "on", "op", "op"),
@@ -154,7 +154,7 @@ ROWS = [
       ("vdda", ["tie", "xmazbp", "xmazsp", "xmtiep", "xmenbp", "xmenp", "xmpdp", "xmse", "xmsi"])]),
     ("switch",
      ["vssa", "azs", "aztie", ("op", "on")],
-     ["vx_az", "hold", "mida", "midb", "vssa", "op", "on"],
+     ["vx", "hold", "mida", "midb", "vssa", "op", "on"],
      ["tie", "xsa1", "xsat", "xsa2", "xmcla", "tie", "xmclb", "xsb2", "xsbt", "xsb1", "tie"]),
     ("quad",
      ["vx", "hold"],
@@ -482,6 +482,7 @@ mim(5.0, bus_y[("bias", "above", "sup")], bus_y[("bias", "above", "sup")] - 1.8,
 # Metal4 verticals join a net's buses on different rows.
 
 hold_riser = reach[("switch", "above", "hold")][0]
+vx_riser   = reach[("switch", "above", "vx")][0]
 LINKS = [
     ("vbn", 19.6, [("logic", "above"), ("bias", "below"), ("bias", "above")]),
     ("vbp", 20.6, [("logic", "above"), ("tail", "below"), ("bias", "below"), ("bias", "above")]),
@@ -495,6 +496,7 @@ LINKS = [
     ("op", AXIS_X - 14.5, [("switch", "below"), ("switch", "above"), ("quad", "above")]),
     ("on", AXIS_X + 14.5, [("switch", "below"), ("switch", "above"), ("quad", "above")]),
     ("hold", hold_riser, [("switch", "above"), ("quad", "below")]),
+    ("vx", vx_riser, [("switch", "above"), ("quad", "below")]),
     ("cs", AXIS_X, [("quad", "above"), ("tail", "below")]),
 ]
 LINKS.append(("vdda", VDDA_X, [(row, side) for row, side, net in bus_y if net == "vdda"]))
@@ -516,7 +518,7 @@ for key, xs in reach.items():
         horizontal("Metal3", bus_y[key], min(xs) - 0.3, max(xs) + 0.3, BUS_WIDTH)
 
 LABELS = {
-    "vx": ("quad", "below"), "vx_az": ("switch", "above"), "op": ("quad", "above"),
+    "vx": ("quad", "below"), "op": ("quad", "above"),
     "on": ("quad", "above"), "az": ("logic", "below"), "bias_en": ("logic", "below"),
     "vdda": ("bias", "above"), "vssa": ("bias", "above"), "hold": ("quad", "below"),
     "azs": ("logic", "above"), "aztie": ("logic", "above"), "azb": ("logic", "above"),

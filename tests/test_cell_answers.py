@@ -237,6 +237,50 @@ with ThreadPoolExecutor(max_workers=2) as pool:
         for item in checks:
             check(*item)
 
+
+# ---- autozero's netlist split -------------------------------------------------
+BREAK = os.path.join(ROOT, "benches", "comparator", "preamp_break.py")
+BREAK_CASES = os.path.join(CASES, "preamp_break")
+
+
+def split_preamp(name):
+    folder = tempfile.mkdtemp(prefix="cell_break_")
+    try:
+        out = os.path.join(folder, "cells_break.spice")
+        done = subprocess.run([sys.executable, BREAK, "--fingers", "4",
+                               os.path.join(BREAK_CASES, name + ".spice"), out],
+                              capture_output=True, text=True)
+        text = None
+        if os.path.exists(out):
+            with open(out) as handle:
+                text = handle.read()
+    finally:
+        shutil.rmtree(folder)
+    return done, text
+
+
+for name, label in [("extracted", "extracted pair of four fingers"),
+                    ("schematic", "schematic pair of two devices, ng = 2, upper case")]:
+    done, text = split_preamp(name)
+    with open(os.path.join(BREAK_CASES, name + ".spice")) as handle:
+        netlist = handle.read()
+    with open(os.path.join(BREAK_CASES, name + ".expect")) as handle:
+        wanted = handle.read()
+    head = text.find(".subckt preamp_break") if text else -1
+    check(f"preamp_break: {label} keeps the netlist", done.returncode == 0 and text.startswith(netlist),
+          f"exit {done.returncode}, {done.stderr.strip()}")
+    check(f"preamp_break: {label} gives the expected subcircuit", head >= 0 and text[head:] == wanted,
+          f"exit {done.returncode}, read {text[head:] if head >= 0 else None!r}")
+
+for name, label in [("no_preamp", "no preamp"),
+                    ("finger_missing", "an extracted pair finger missing"),
+                    ("schematic_finger_missing", "a schematic pair device of one finger"),
+                    ("extra_on_vx", "a fifth gate on vx")]:
+    done, text = split_preamp(name)
+    check(f"preamp_break: {label} fails", done.returncode != 0 and text is None
+          and done.stderr.startswith("preamp_break.py: "),
+          f"exit {done.returncode}, {done.stderr.strip()!r}")
+
 passed = sum(results)
 if misses:
     print(f"{len(misses)} listed misses: " + "; ".join(misses))

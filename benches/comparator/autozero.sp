@@ -2,8 +2,8 @@ autozero loop gain of the preamp in its auto-zero loop
 * ============================================================================
 * autozero.sp  auto-zero loop gain, broken at the input gate
 * ============================================================================
-
-.include cells/preamp.spice
+* Run by autozero.sh, which adds preamp_break to the cells. preamp_break is
+* the preamp with its input pair's gates on a first port of their own.
 
 * ---- supply and controls ---------------------------------------------------
 vdd    vdda 0 {vdd}
@@ -12,7 +12,7 @@ xbaz   az   vdda vdda 0 sg13g2_buf_1
 xbbe   ben  vdda vdda 0 sg13g2_buf_1
 
 * ---- device under test -----------------------------------------------------
-xdut   vxg top outp outn az ben vdda vssa preamp
+xdut   vxg top outp outn az ben vdda vssa preamp_break
 
 * ---- loop break ----------------------------------------------------------------
 * The inductor closes the loop at DC only; above a few hertz the source drives the gate.

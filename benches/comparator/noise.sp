@@ -49,7 +49,7 @@ xdac     top vin_bus vref
 +        0 vdda  0 vdda  0 vdda  0 vdda
 +        vdda 0  vdda
 +        vdda 0  dac_core
-xpreamp  top top op on az bias_en vdda 0                                      preamp
+xpreamp  top op on az bias_en vdda 0                                          preamp
 xlatch   op on comp clk az bias_en vdda 0                                     latch
 xw_top   top  0 cparasitic c=15f
 xw_op    op   0 cparasitic c=14f

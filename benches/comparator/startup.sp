@@ -13,7 +13,7 @@ startup preamp bias after enable and after supply ramps
 vsupr  vddr 0 {vdd}
 xbazr  azr  vddr vddr 0 sg13g2_buf_1
 xbber  benr vddr vddr 0 sg13g2_buf_1
-xref   topr topr opr onr azr benr vddr 0 preamp
+xref   topr opr onr azr benr vddr 0 preamp
 xctr   topr 0 cap_cmim w=32.6u l=32.6u
 xcwr   topr 0 cparasitic c=76f
 xclpr  opr  0 cparasitic c=50f
@@ -26,7 +26,7 @@ vbufe  vbe  0 {vdd}
 vene   ene  0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 xbaze  aze  vbe vbe 0 sg13g2_buf_1
 xbbee  bene ene vbe 0 sg13g2_buf_1
-xen    tope tope ope one aze bene vdde 0 preamp
+xen    tope ope one aze bene vdde 0 preamp
 xcte   tope 0 cap_cmim w=32.6u l=32.6u
 xcwe   tope 0 cparasitic c=76f
 xclpe  ope  0 cparasitic c=50f
@@ -37,7 +37,7 @@ vsupf  vddf 0 pwl(0 0 {tfast} 0 {tfast+trfast} {vdd})
 vbuff  vbf  0 pwl(0 0 {tfast} 0 {tfast+trfast} {vdd})
 xbazf  azf  vbf vbf 0 sg13g2_buf_1
 xbbef  benf vbf vbf 0 sg13g2_buf_1
-xfr    topf topf opf onf azf benf vddf 0 preamp
+xfr    topf opf onf azf benf vddf 0 preamp
 xctf   topf 0 cap_cmim w=32.6u l=32.6u
 xcwf   topf 0 cparasitic c=76f
 xclpf  opf  0 cparasitic c=50f
@@ -48,7 +48,7 @@ vsups  vdds 0 pwl(0 0 {tslow} 0 {tslow+trslow} {vdd})
 vbufs  vbs  0 pwl(0 0 {tslow} 0 {tslow+trslow} {vdd})
 xbazs  azs  vbs vbs 0 sg13g2_buf_1
 xbbes  bens vbs vbs 0 sg13g2_buf_1
-xsr    tops tops ops ons azs bens vdds 0 preamp
+xsr    tops ops ons azs bens vdds 0 preamp
 xcts   tops 0 cap_cmim w=32.6u l=32.6u
 xcws   tops 0 cparasitic c=76f
 xclps  ops  0 cparasitic c=50f

@@ -15,7 +15,7 @@ xbaz   az   vdda  vdda 0 sg13g2_buf_1
 xbbe   ben  ben_s vdda 0 sg13g2_buf_1
 
 * ---- preamp in auto-zero, top plate of 21 units --------------------------------
-xdut   top top outp outn az ben vdda 0 preamp
+xdut   top outp outn az ben vdda 0 preamp
 xct    top 0 cap_cmim w=32.6u l=32.6u
 xcw    top 0 cparasitic c=76f
 xclp   outp 0 cparasitic c=50f

@@ -96,7 +96,7 @@ xdut     top vin_bus vref
 +        term_vin_on term_vin_off term_gnd_on b3_tap_on b3_gnd_on b2_tap_on b2_gnd_on
 +        b1_tap_on b1_gnd_on b0_tap_on b0_gnd_on half_tap_on half_gnd_on ladder_gate
 +        vdda 0   dac_core
-xpreamp  top top op on az bias_en vdda 0        preamp
+xpreamp  top op on az bias_en vdda 0            preamp
 xlatch   op on comp clk az bias_en vdda 0       latch
 xw_top   top  0 cparasitic c=15f
 xw_op    op   0 cparasitic c=14f

@@ -12,8 +12,8 @@
 .param hold_early=0.1 hold_a=0.36 hold_b=0.36
 .param idd=5u
 
-.subckt preamp vx vx_az op on az bias_en vdda vssa
-vtop  vx_az 0 PWL(0 {early} 3.45u {early} 3.5u {top_a} 4u {top_b})
+.subckt preamp vx op on az bias_en vdda vssa
+vtop  vx    0 PWL(0 {early} 3.45u {early} 3.5u {top_a} 4u {top_b})
 vhold hold  0 PWL(0 {hold_early} 3.45u {hold_early} 3.5u {hold_a} 4u {hold_b})
 iload vdda vssa {idd}
 .ends preamp

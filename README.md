@@ -50,7 +50,7 @@ label on metal.
 | Cell | Size | Matching and wiring |
 |---|---|---|
 | dac_core | 131.2 x 135.1 um | 21 units common-centroid in the inner 5 x 5 of a 7 x 7 array on a 13.6 um pitch, inside a ring of dummies; each unit on its own Metal4 line under a vssa Metal5 mesh; top plate on TopMetal2 straps, led out to the cell's top edge and labelled there; 16 equal rhigh ladder units interleaved so that a linear gradient cancels |
-| preamp | 111.4 x 85.9 um | input pair as a common-centroid quad with dummies; the two rhigh loads as series halves in the order la1 lb1 lb2 la2, so that a linear gradient cancels, with dummies at the ends; mirrored auto-zero T-switches and ties; op and on with like neighbours and wiring (20.2 and 20.6 fF extracted); vx_az and hold on Metal3 with no clock or bottom-plate line beneath; the 1.6 pF hold capacitor beside the rows |
+| preamp | 111.4 x 85.9 um | input pair as a common-centroid quad with dummies; the two rhigh loads as series halves in the order la1 lb1 lb2 la2, so that a linear gradient cancels, with dummies at the ends; mirrored auto-zero T-switches and ties; op and on with like neighbours and wiring (20.3 and 20.6 fF extracted); vx joined from the auto-zero switch to the input gates inside the cell by a Metal4 link mirrored to hold's; vx and hold on Metal3 with no clock or bottom-plate line beneath; the 1.6 pF hold capacitor beside the rows |
 | latch | 21.0 x 68.7 um | StrongARM and NOR hold latch in rows mirrored about the cell's axis, the input legs wired alike so that both inputs carry the same wire; two 0.3/1 um gates at the clock gating row's ends hold bias_en under the antenna ratio |
 | sampler | 26.6 x 21.3 um | input TG with its gates contacted on the inner side, beside no strap of vin or vin_bus; the delay stage and its 4.2 x 4.2 um capacitor at the other end |
 
@@ -113,13 +113,13 @@ the capacitance that the extraction adds to the cell's nets.
 | Cell | Row | Limit | Figure | Corner | LVS | Extracted wiring |
 |---|---|---|---|---|---|---|
 | dac_core | ladder_settle | 250 ns | 127.6 ns | ss | 67 devices, 35 ports | 825.2 fF, of which 56.19 fF on the top plate (45.74 fF to vssa) |
-| preamp | bias_startup | 2 us | 0.468 us | ss | 47 devices, 8 ports | 325.3 fF |
+| preamp | bias_startup | 2 us | 0.468 us | ss | 47 devices, 7 ports | 325.3 fF |
 | latch | latch_decision | 50 ns | 30.4 ns | ss | 39 devices, 8 ports | 140.3 fF |
 | sampler | sampler_resistance | 20 kohm | 1.81 kohm | ss | 13 devices, 6 ports | 38.6 fF |
 
 All five planted faults are caught in that run: the missing start-up
-injector reads 9.94 us on bias_startup, the az line beneath vx_az
-4.25 mV on offset, the b7 top plates drawn over their rims 0.44 to
+injector reads 9.94 us on bias_startup, the az line beneath the switch's
+vx line 4.25 mV on offset, the b7 top plates drawn over their rims 0.44 to
 0.60 LSB on weights_carry_dnl, one b6 unit wired to the b5 line 16.3 LSB
 on dnl, and dl held through sampling 18,335 failures on sequencer_bench.
 All five configurations end in SIGNOFF PASS. The blocks at the crossings
@@ -148,7 +148,7 @@ against the 9,167 s that time reported).
 | resolve, ladder, hold, powerdown, dac_drive, sampler | 12 | 656 |
 | startup, vaz, autozero, sequencer, sequencer_reset, sequencer_flow | 12 | 29 |
 | faults: b6 on the b5 line (rebuild, model at three corners) | 3 | 393 |
-| faults: az beneath vx_az (rebuild, offset over 30 draws) | 30 | 315 |
+| faults: az beneath the switch's vx line (rebuild, offset over 30 draws) | 30 | 315 |
 | faults: b7 over its rims (rebuild, weights at three corners) | 3 | 257 |
 | faults: start-up injector missing, dl held | 4 | 23 |
 | make bench-test (ladder and resolve on four copies, output word) | 5 | 376 |
