@@ -753,3 +753,57 @@ Fix
    in five parts of two levels, power computes the sequencer's share
    beside its transient, and the dl fault remakes only the co-simulation
    image. The clean-clone CI took 25.4 minutes and 9,167 core-seconds.
+
+9. Fourth review's repairs
+==========================
+
+9.1 Power transient the longest single run
+------------------------------------------
+
+Symptom
+   The power bench's transient at tt took 672 s on one core in CI and
+   finished after every other run. Run with signoff sim at tt (drawn
+   cells extracted, dac_drive from its schematic) on this machine beside
+   other work, it took 512 s of wall time and 499 core-seconds, and 519 s
+   and 519 core-seconds in a second run, for 10.1802 uW in total
+   (analog_uw 6.2903, reference_uw 1.4598).
+
+Cause
+   One ngspice process carried the whole 85 us, of which the 21 us of
+   start-up and conversion 0 are not averaged, at reltol 1e-4 with a
+   20 ns step limit.
+
+Fix
+   The four averaged conversions run in two parts side by side, each from
+   power-up. The second part's ramp is 32 us ahead, so its conversions 1
+   and 2 see the levels of conversions 3 and 4 and follow a conversion of
+   the level before, as in one long run. Enable rises at 0.8 us, so each
+   part ends at 51 us, and the transient runs at reltol 2e-4 with a
+   100 ns step limit, which moved the supply and reference currents by
+   under 0.03 % over 11 us to 16 us at tt. Conversions now sample the
+   ramp 2 us earlier, about 19 mV lower. Two runs of the same signoff sim
+   read 10.1779 uW (analog_uw 6.2872, reference_uw 1.4606), in 201 s and
+   216 s of wall time and 395 and 424 core-seconds.
+
+9.2 Readings that passed on a broken report
+-------------------------------------------
+
+Symptom
+   Crafted reports fed to the benches' own scripts (known-answer tests of
+   the block, power and sequencer benches) passed where they must fail:
+   a timing run with no constrained path read a slack of 1e39 ns, an
+   annotation report cut after its first pin read no unannotated net, a
+   report_power total that was not the sum of its columns was taken as
+   it stood, and a power window past the end of the transient read 0.
+
+Cause
+   OpenSTA's worst_slack answers about 1e39 when nothing is constrained,
+   ngspice averages over what it has when a window passes the end of the
+   run, and the scripts read each line without checking it against the
+   report's own counts and sums.
+
+Fix
+   sequencer_flow.tcl fails on a slack beyond 1e6 ns and when the drivers
+   listed differ from the report's counts, sequencer_power.tcl fails
+   unless the total is internal plus switching plus leakage power, and
+   power.sh fails unless every part averages over exactly its window.

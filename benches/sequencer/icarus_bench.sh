@@ -16,7 +16,8 @@ iverilog -g2012 -Wall -o "$run/$bench.vvp" \
     rtl/coeladder_seq.sv model/coeladder_analog_model.sv "benches/sequencer/$bench.sv"
 
 # ---- run --------------------------------------------------------------------
-vvp -n "$run/$bench.vvp" > "$log" 2>&1 || { tail -20 "$log"; exit 1; }
+# A failed run prints its tail without the figure line.
+vvp -n "$run/$bench.vvp" > "$log" 2>&1 || { grep -v "^$figure = " "$log" | tail -20; exit 1; }
 grep -v "^$figure = " "$log" || true
 
 # ---- figure -----------------------------------------------------------------

@@ -32,10 +32,6 @@ antenna=$(grep -E 'ANT-0002\] Found [0-9]+ net violations' "$logs/5_2_route.log"
           | sed -E 's/.*Found ([0-9]+) net.*/\1/') || true
 [ -n "$antenna" ] || fail "no antenna count in $logs/5_2_route.log"
 
-echo "route_drc = $drc"
-echo "antenna_nets = $antenna"
-echo "violations = $((drc + antenna))"
-
 # ---- slack at each corner ---------------------------------------------------
 setup=""
 hold=""
@@ -69,5 +65,9 @@ for corner in slow fast; do
     done
 done
 
+# The figures are printed only once every corner has been read.
+echo "route_drc = $drc"
+echo "antenna_nets = $antenna"
+echo "violations = $((drc + antenna))"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"

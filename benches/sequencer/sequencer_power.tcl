@@ -35,6 +35,12 @@ puts $report
 if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $report -> internal switching leakage total]} {
     error "no total in report_power"
 }
+foreach value [list $internal $switching $leakage $total] {
+    if {![string is double -strict $value] || $value < 0} { error "report_power total reads $value" }
+}
+if {abs($internal + $switching + $leakage - $total) > 1e-5 * $total + 1e-12} {
+    error "report_power total $total is not internal $internal, switching $switching and leakage $leakage"
+}
 puts [format "sequencer_internal_uw = %.4f" [expr {$internal * 1e6}]]
 puts [format "sequencer_switching_uw = %.4f" [expr {$switching * 1e6}]]
 puts [format "sequencer_leakage_uw = %.4f" [expr {$leakage * 1e6}]]
