@@ -172,6 +172,7 @@ measure-test: build
 	python3 tests/test_sequence_agreement.py || status=1; \
 	python3 tests/test_cell_answers.py || status=1; \
 	python3 tests/test_logic_answers.py || status=1; \
+	python3 tests/test_model_params.py || status=1; \
 	exit $$status
 
 # Benches run on copies of the project with planted slips: the output word,

@@ -663,6 +663,54 @@ DRIVE_CASES = {
     "b2 never switches": ({}, {"b2": {"a": 0, "c": 1}}),
     "b5 ground held on": ({}, {"b5": {"c": 1}}),
 }
+# ============================================================================
+# autozero.sh
+# ============================================================================
+
+AUTOZERO_FIGURES = {"single_db": "-1.3", "single_peak_db": "-1.1", "gain_db": "38.5", "ph_dc": "-180",
+                    "ugf_hz": "8.9e+05", "ph_ugf": "-86.5", "pm_deg": "93.5"}
+
+
+def autozero(log_text, netlist="extracted.spice"):
+    """autozero.sh in a scratch project, its simulation answered by a crafted log."""
+    with tempfile.TemporaryDirectory(prefix="logic_autozero_") as folder:
+        root, tools_folder = scratch_project(folder, ("ngspice",))
+        header = os.path.join(folder, "header.spice")
+        write(header, ".param vdd=1.2\n")
+        logs = os.path.join(folder, "part_logs")
+        write(os.path.join(logs, "run.log"), log_text)
+        run = os.path.join(folder, "run")
+        os.makedirs(run)
+        environment = {"SIGNOFF_DIR": run, "SIGNOFF_HEADER": header, "STUB_NGSPICE_LOGS": logs,
+                       "SIGNOFF_NETLIST": os.path.join(ROOT, "tests", "cases", "cell_benches",
+                                                       "preamp_break", netlist)}
+        return run_script(root, tools_folder, ["bash", "benches/comparator/autozero.sh"], environment)
+
+
+def autozero_log(**changes):
+    lines = []
+    for name, value in AUTOZERO_FIGURES.items():
+        value = changes.get(name, value)
+        if value is not None:
+            lines.append(f"{name} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def autozero_checks():
+    code, found, text = autozero(autozero_log())
+    check("autozero every figure passed through", code == 0 and all(
+        figure(found, name) == float(value) for name, value in AUTOZERO_FIGURES.items()), text[-300:])
+    code, found, text = autozero(autozero_log(pm_deg=None))
+    check("autozero pm_deg missing fails", code != 0 and figure(found, "pm_deg") is None, f"exit {code}")
+    code, found, text = autozero(autozero_log(pm_deg="nan"))
+    check("autozero pm_deg garbled fails", code != 0 and figure(found, "pm_deg") is None, f"exit {code}")
+    code, found, text = autozero(autozero_log(ugf_hz="failed"))
+    check("autozero failed measure fails", code != 0 and figure(found, "pm_deg") is None, f"exit {code}")
+    code, found, text = autozero(autozero_log(), netlist="finger_missing.spice")
+    check("autozero netlist with a pair finger missing fails", code != 0 and figure(found, "pm_deg") is None,
+          f"exit {code}")
+
+
 with ThreadPoolExecutor(max_workers=2) as pool:
     sampler_futures = {deck: pool.submit(sampler_runs, deck) for deck in SAMPLER_DECKS}
     drive_futures = {label: pool.submit(drive_case, *arguments) for label, arguments in DRIVE_CASES.items()}
@@ -686,6 +734,7 @@ drive_checks("two paths on at rest", drive["b5 ground held on"], {"gap_b5_ns": -
 
 # ---- scripts -------------------------------------------------------------------
 sequencer_power_checks()
+autozero_checks()
 flow_checks()
 icarus_checks()
 power_checks()
