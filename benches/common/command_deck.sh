@@ -35,7 +35,7 @@ converter_files() {
     local dir=${1:-$run}
     ln -sf "$root/build/sim/coeladder_seq.vvp" "$dir/coeladder_seq.vvp"
     sed 's|\$ROOT/build/sim/coeladder_seq.vvp|./coeladder_seq.vvp|' \
-        "$root/benches/sequencer/sequencer_fixture.spice" > "$dir/sequencer_fixture.spice"
+        "$root/benches/converter/sequencer_fixture.spice" > "$dir/sequencer_fixture.spice"
     grep -v -i '^\.include' "$root/cells/coeladder_analog.spice" > "$dir/coeladder_analog_top.spice"
     cp "$root/benches/common/supplies.spice" "$root/benches/converter/converter.spice" \
        "$root/benches/converter/output_word.spice" "$dir/"
