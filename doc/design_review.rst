@@ -656,3 +656,106 @@ sampler extracted (capacitance) and dac_drive from its schematic.
        the arithmetic beside the order in the layout script.
      - dac_core's ladder row and the converter's ladder bench check each
        tap's ratio against its own value. Met.
+
+11. Findings on the drawn comparator and sampler
+================================================
+
+The drawn preamp, latch and sampler, their extracted netlists and the
+benches' measurement code were read again by a fresh reader. The table
+below gives each finding (F1 to F7) with its fix and the test or run that
+now covers it. Runs named "signoff sim" were made at one corner while
+the repair was built, on the extracted cells with dac_drive from its
+schematic. The CI run is the clean-clone run of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - F1
+     - Eleven benches' measurement code (startup, autozero, powerdown,
+       power, sampler, dac_drive, vaz, hold, sequencer_flow, latch,
+       sampler_tg) had no known-answer test, so a swapped edge or a
+       failed measure that keeps its old value could still pass.
+     - moderate
+     - Known-answer tests run each bench's own measurement lines, read
+       from the bench at test time, on ideal stand-ins with known
+       figures, in both orders where a worst is picked, and with missing
+       or garbled inputs that must fail: tests/test_cell_answers.py
+       (startup, autozero, powerdown, vaz, hold, latch, the top-plate
+       range of convert and first_conversion, the auto-zero loop break),
+       tests/test_logic_answers.py (sampler, sampler_tg, dac_drive, power
+       and its OpenSTA reading, sequencer_flow, the Icarus benches,
+       autozero.sh) and tests/test_model_params.py (the model's parameter
+       reading). The tests found and mended seven readings: a latch delay
+       read before its strobe, the auto-zero loop's DC phase, a flow run
+       with no constrained path or a cut annotation report, a power
+       report cut inside its total, a vvp failure that still printed its
+       figure, a flow figure printed before the slacks were read, and a
+       power window past the end of the transient. A failed find in the
+       converter's sequence now reads -1 and is refused.
+     - make measure-test, passed in the CI run. measurement_tests has
+       left signoff/pending. Met.
+   * - F2
+     - The preamp's two rhigh loads sat AABB, so a linear gradient of
+       sheet resistance mismatched them by the whole gradient.
+     - low
+     - The loads stand la1 lb1 lb2 la2 between end dummies.
+     - preamp LVS match (signoff run of signoff/preamp.toml); offset row
+       in the CI run. Met.
+   * - F3
+     - The extracted outputs carried op 18.8 fF against on 21.2 fF.
+     - low
+     - The buses over the pair run cs, op, vssa, on, the clamp gate buses
+       share one track and the right clamp mirrors the left one, so the
+       aztie link couples alike to both sides.
+     - Extracted op 20.26 fF and on 20.59 fF, 0.33 fF apart (signoff run
+       of signoff/preamp.toml). Met.
+   * - F4
+     - The join of vx and vx_az was not drawn, so the top plate's path to
+       the input gate ended in an unextracted wire joined by name.
+     - low
+     - A Metal4 link mirrored to the hold side's joins them inside the
+       preamp, which has one port vx. The autozero bench breaks the loop
+       at the pair's gates in a copy of the netlist that it receives
+       (benches/comparator/preamp_break.py), so its phase margin is still
+       read on the extracted preamp.
+     - preamp LVS match with 7 ports; phase margin 93.5, 89.0 and
+       95.5 deg at tt, ss and ff (signoff sim of autozero), against 93.5,
+       88.8 and 95.5 deg with the join open. Met.
+   * - F5
+     - The kit's antenna deck flagged the latch's bias_en gates (ratio
+       212 on Metal3 and 259 from Metal4 up, against 200), and no script
+       checked LU.a.
+     - low
+     - Two 0.3/1 um NMOS gates on bias_en at the ends of the latch's
+       clock-gating row, in layout and schematic, bring the ratio to 18.2
+       and leave about 120 um2 of route for the top level. make rules
+       runs the kit's antenna deck on every drawn cell
+       (layout/rule_antenna.py) and LU.a beside LU.b in
+       layout/rule_latchup.py, each failing on a violation or on a run
+       that cannot be read, with drawn cases in tests/test_layout_rules.py.
+     - make rules: 0 antenna violations on dac_core, preamp, latch and
+       sampler; LU.a worst 5.64, 5.64, 9.52 and 4.70 um against 20 um.
+       Met.
+   * - F6
+     - The latch bench loaded each input with 14 fF, a third of what the
+       converter's preamp outputs carry.
+     - low
+     - Each latch input carries 35.2 fF, the extracted preamp output
+       wiring (21.15 fF on the larger side) plus the 14 fF route.
+     - latch_decision 30.24 ns at ss against 50 ns (signoff run of
+       signoff/latch.toml, extracted latch). Met.
+   * - F7
+     - power.sh left the sequencer's power job running when the analog
+       transient failed.
+     - low
+     - power.sh stops every job it started, with their children, on any
+       exit.
+     - tests/test_logic_answers.py: a deck that ngspice refuses, and one
+       part failing while the other runs, each end the bench within 20 s
+       with no process left. Met.
