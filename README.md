@@ -181,8 +181,10 @@ measure LU.a, LU.b and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f
 and TM2.bR as a second reading beside the sign-off DRC, and run the kit's
 antenna deck, which the sign-off DRC leaves out; the known-answer
 tests of the measurement code (`make measure-test`: DNL, INL and SNDR,
-the weight arithmetic, the offset search, and the codes of convert and
-agreement with their carry levels); and the benches run on copies with a
+the weight arithmetic, the offset search, the model's parameters, the
+codes of convert and agreement with their carry levels, and every other
+bench's own measurement run on ideal stand-ins or crafted reports); and
+the benches run on copies with a
 planted slip (`make bench-test`: the output word, a ladder switch that
 never closes, a slowly drifting tap and a slowed preamp in resolve). It
 then signs off every configuration in `signoff/`. Longer runs stay outside
@@ -192,6 +194,19 @@ runs every cell's shortest bench at six crossings of the ranges,
 over 200 draws. `make plots` runs the model and one first conversion and
 remakes the datasheet's plots (it installs matplotlib from PyPI into
 build/plots-venv); `make pictures` draws the cells' pictures.
+
+The benches are grouped by block in benches/, as the table below gives.
+Each configuration in `signoff/` names its decks and commands there.
+
+| Folder | Benches |
+|---|---|
+| converter | convert, first_conversion, powerdown, power, hold, and the harness that co-simulates the sequencer |
+| comparator | offset, resolve, autozero, startup, vaz, latch, and the noise run that sets the model's noise |
+| dac | ladder, weights, dac_drive |
+| sampler | sampler, sampler_tg |
+| model | model, agreement, and the block runs that set the model's parameters |
+| sequencer | sequencer, sequencer_reset, sequencer_flow, and the sequencer's power run |
+| common | the supplies and the deck assembly of the command benches |
 
 The project needs `signoff`, the sign-off command installed on this
 machine, with ngspice 45, Icarus Verilog, Verilator, KLayout with its
