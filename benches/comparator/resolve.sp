@@ -70,11 +70,13 @@ xadc vin vref clk sample az bias_en ladder_en dp3 dp2 dp1 dp0 dl3 dl2 dl1 dl0
 xrx  comp_rx comp vddd 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4
+.param step_limit=5n
 .csparam half={0.5*vdd}
+.csparam step_limit={step_limit}
 
 .control
 save v(clk) v(comp)
-tran 1n 37.5u 0 5n
+tran 1n 37.5u 0 $&step_limit
 
 * ---- each lead, both signs -------------------------------------------------
 * A test passes when comp, before its strobe, still holds the opposite

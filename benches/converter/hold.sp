@@ -73,7 +73,8 @@ xrx  comp_rx comp vddd 0 sg13g2_buf_1
 .option method=gear reltol=1e-4
 .save v(xadc.top) v(xadc.xpreamp.hold)
 * A 20 ns maximum step stopped at ff with the top plate near ground.
-.tran 2n 17.6u 0 5n
+.param step_limit=5n
+.tran 2n 17.6u 0 {step_limit}
 
 * ---- droop over 10 us ----------------------------------------------------
 * Read late in the clk-high phase, each time at the same point of the clock,
