@@ -7,12 +7,16 @@
 * ---- az falling-edge delay ---------------------------------------------------------
 * The TG opens a few ns after az falls, so the charge is frozen by the az
 * switch first and a step of vin in cycle 5 cannot reach the floating top
-* plate. Only the falling edge is slowed: the weak PMOS charges az_b.
-xd1p  az_b  az   vdda vdda sg13_lv_pmos w=0.15u l=1.5u    $ slow pull-up: 5.0 ns at ff -20 C, 15.5 ns at ss 85 C
+* plate. Only the falling edge is slowed: az_b charges through rhigh, so
+* the delay follows R times C rather than a MOS current. rhigh runs slow
+* when cold, and the detector's threshold, set near vdda - |Vtp| by its
+* wide PMOS, comes earlier when the MOS is slow.
+xd1p  pull  az   vdda vdda sg13_lv_pmos w=1u   l=0.3u
+xrd   pull  az_b vssa rhigh w=0.5u l=12.5u               $ 37 kohm at tt
 xd1n  az_b  az   vssa vssa sg13_lv_nmos w=0.3u  l=0.13u
-xcd   az_b  vssa cap_cmim w=4.2u l=4.2u                  $ 26 fF delay load; the drawn az_b wiring adds about 6 fF
-xd2p  az_late az_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u
-xd2n  az_late az_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xcd   az_b  vssa cap_cmim w=4.6u l=19.5u                 $ 135 fF; the drawn az_b wiring adds 8.5 fF
+xd2p  az_late az_b vdda vdda sg13_lv_pmos w=2u   l=0.3u
+xd2n  az_late az_b vssa vssa sg13_lv_nmos w=0.15u l=1u
 
 * ---- gate drive ----------------------------------------------------------------
 xgpa  on_b  sample  vdda vdda sg13_lv_pmos w=0.3u l=0.5u

@@ -400,7 +400,62 @@ Fix
    every crossing, so bottom-plate sampling holds with 4.5 ns to spare,
    and the next event is 1 us later. The miss is listed.
 
-6.3 Auto-zero level outside its window
+6.3 Sampler delay set by rhigh and cmim
+---------------------------------------
+
+Symptom
+   With the weak PMOS and the drawn 26 fF capacitor, the sampler bench at
+   the nine corners of crossings/coeladder_crossings.toml read 3.65 ns at
+   ff_cold to 11.53 ns at ss_hot on the schematic, and make crossings read
+   4.96 to 15.48 ns extracted.
+
+Cause
+   Mobility, threshold and supply all move the PMOS current the same way,
+   so the delay follows the MOS corners in full.
+
+Fix
+   The PMOS is now a 1/0.3 um switch that charges az_b through a
+   0.5 x 14 um rhigh (41 kohm) into a 4.6 x 19.5 um cap_cmim (135 fF), with
+   the resistor drawn under the MIM. R times C spreads 2.6 times over the
+   corners, from ff (hot, bcs) to ss (cold, wcs). The detector after az_b
+   is a 2/0.3 um PMOS against a 0.15/1 um NMOS, so it switches near
+   vdda - |Vtp|, earlier in the rise of az_b when the MOS is slow and cold,
+   which takes out part of that spread. The sizes came from a sweep of the
+   delay stage alone at the nine corners. The same bench read 6.22 ns (ff)
+   to 11.53 ns (ss) on the schematic and 7.26 ns (ff) to 13.85 ns (ss)
+   extracted, inside the window but 1.15 ns from its upper edge.
+
+6.4 Sampler opening centred in its window
+-----------------------------------------
+
+Symptom
+   With the 14 um resistor the extracted opening reached 13.85 ns at ss.
+
+Cause
+   The extracted converter opens the sampler 13 to 30 % later than the
+   schematic, and the resistor had been sized on the schematic.
+
+Fix
+   The rhigh is 12.5 um long (37 kohm at tt). The sampler bench at the
+   nine corners reads as follows, the TG resistance is unchanged (1.81 kohm
+   at ss, sampler configuration, which passes DRC and LVS), and the az
+   switch still opens within 0.5 ns of az.
+
+   =============  ==========  =========
+   Corner         Schematic   Extracted
+   =============  ==========  =========
+   tt             7.78 ns     9.14 ns
+   ss             10.60 ns    12.87 ns
+   ff             5.74 ns     6.76 ns
+   ss_hot         9.99 ns     12.26 ns
+   ff_cold        5.90 ns     6.81 ns
+   ff_hot_low     5.90 ns     7.16 ns
+   ss_bcs         6.58 ns     8.54 ns
+   ff_wcs         9.73 ns     10.98 ns
+   tt_hot_high    7.60 ns     8.87 ns
+   =============  ==========  =========
+
+6.5 Auto-zero level outside its window
 --------------------------------------
 
 Symptom
@@ -419,7 +474,7 @@ Fix
    Longer loads would move the whole spread up and break the upper edge at
    1.08 V. The miss is listed.
 
-6.4 Hold bench stopping at ff
+6.6 Hold bench stopping at ff
 -----------------------------
 
 Symptom

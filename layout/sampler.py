@@ -91,7 +91,8 @@ def activ_of(kind, **params):
 # NMOS row at the bottom with its gates contacted below, PMOS row at the top
 # with its gates contacted above, and Metal3 tracks between them. Each column
 # holds one NMOS and one PMOS on a common gate line. The delay capacitor
-# stands at the west end, the TG at the east end beside the array.
+# stands at the west end with the delay resistor under it, the TG at the
+# east end beside the array.
 
 TIE_Y    = 0.5       # substrate tie, activ 0.36 high
 EDGE_N   = 5.6       # upper activ edge of the NMOS row
@@ -100,12 +101,18 @@ TRACK_Y  = JOG_N + 1.0
 TRACK    = 0.8
 CAP_X    = 1.0       # MIM origin
 CAP_Y    = 0.8
-CAP_SIZE = 4.2
+CAP_W    = 4.6
+CAP_L    = 19.5
+TAB_X    = 7.2       # top plate's via down to az_b, clear of the lower plate
+RES_X    = 2.0       # delay rhigh origin
+RES_Y    = 2.0
+RES_W    = 0.5
+RES_L    = 12.5
 COLUMN_X = 7.8       # west edge of the first column
 
 # Bottom to top. Where two risers of a column share an x, the NMOS one
 # reaches a lower track than the PMOS one, so they never overlap.
-TRACKS = ["az_b", "vssa", "sample", "az", "az_late", "on", "s1", "on_b", "vdda", "vin"]
+TRACKS = ["az_b", "pull", "vssa", "sample", "az", "az_late", "on", "s1", "on_b", "vdda", "vin"]
 track_y = {net: TRACK_Y + TRACK * n for n, net in enumerate(TRACKS)}
 JOG_P    = TRACK_Y + TRACK * len(TRACKS) + 0.2
 EDGE_P   = JOG_P + 0.6     # lower activ edge of the PMOS row
@@ -117,9 +124,9 @@ for net in ("vssa", "vdda", "az", "sample", "vin"):
 # name, kind, w, l, gate, left, right
 DEVICES = {
     "xd1n": ("nmos", 0.3, 0.13, "az", "vssa", "az_b"),
-    "xd1p": ("pmos", 0.15, 1.5, "az", "vdda", "az_b"),
-    "xd2n": ("nmos", 0.3, 0.13, "az_b", "vssa", "az_late"),
-    "xd2p": ("pmos", 0.3, 0.5, "az_b", "vdda", "az_late"),
+    "xd1p": ("pmos", 1.0, 0.3, "az", "vdda", "pull"),
+    "xd2n": ("nmos", 0.15, 1.0, "az_b", "vssa", "az_late"),
+    "xd2p": ("pmos", 2.0, 0.3, "az_b", "vdda", "az_late"),
     "xgna": ("nmos", 0.6, 0.13, "sample", "s1", "on_b"),
     "xgpa": ("pmos", 0.3, 0.5, "sample", "vdda", "on_b"),
     "xgnb": ("nmos", 0.6, 0.13, "az_late", "s1", "vssa"),
@@ -181,20 +188,26 @@ def transistor(name, x, slot):
 
 
 # ============================================================================
-# Delay capacitor
+# Delay capacitor and resistor
 # ============================================================================
-# Bottom plate to the substrate tie rail, top plate up on TopMetal1 to the
-# az_b track.
-device("cmim", CAP_X, CAP_Y, w=f"{CAP_SIZE:g}u", l=f"{CAP_SIZE:g}u")
-plate_x = CAP_X + CAP_SIZE / 2
-stack(plate_x, CAP_Y - 0.3, "Metal1", "Metal5")
+# Lower plate to the substrate tie rail. The top plate leaves east on
+# TopMetal1 past the lower plate and goes down to the az_b track there.
+device("cmim", CAP_X, CAP_Y, w=f"{CAP_W:g}u", l=f"{CAP_L:g}u")
+stack(CAP_X + CAP_W / 2, CAP_Y - 0.3, "Metal1", "Metal5")
 
-top_y = track_y["az_b"]
-box("TopMetal1", plate_x - 1.0, CAP_Y + CAP_SIZE - 1.0, plate_x + 1.0, top_y + 0.8)
-centred("TopVia1", plate_x, top_y, 0.42, 0.42)
-centred("Metal5", plate_x, top_y, 0.62, 0.62)
-stack(plate_x, top_y, "Metal3", "Metal5")
-reach["az_b"].append(plate_x)
+tab_y = track_y["az_b"]
+box("TopMetal1", CAP_X + CAP_W - 1.1, tab_y - 1.0, TAB_X + 0.8, tab_y + 1.0)
+centred("TopVia1", TAB_X, tab_y, 0.42, 0.42)
+centred("Metal5", TAB_X, tab_y, 1.0, 1.0)
+stack(TAB_X, tab_y, "Metal3", "Metal5")
+reach["az_b"].append(TAB_X)
+
+# rhigh under the MIM, lower end to az_b, upper end to pull
+device("rhigh", RES_X, RES_Y, w=f"{RES_W:g}u", l=f"{RES_L:g}u", b="0")
+res_x = RES_X + RES_W / 2
+for net, y in (("az_b", RES_Y - 0.28), ("pull", RES_Y + RES_L + 0.28)):
+    via("Via1", res_x, y)
+    riser(res_x, net, y)
 
 
 # ============================================================================

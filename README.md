@@ -52,7 +52,7 @@ label on metal.
 | dac_core | 131.2 x 135.1 um | 21 units common-centroid in the inner 5 x 5 of a 7 x 7 array on a 13.6 um pitch, inside a ring of dummies; each unit on its own Metal4 line under a vssa Metal5 mesh; top plate on TopMetal2 straps, led out to the cell's top edge and labelled there; 16 equal rhigh ladder units interleaved so that a linear gradient cancels |
 | preamp | 111.4 x 85.9 um | input pair as a common-centroid quad with dummies; the two rhigh loads as series halves in the order la1 lb1 lb2 la2, so that a linear gradient cancels, with dummies at the ends; mirrored auto-zero T-switches and ties; op and on with like neighbours and wiring (20.3 and 20.6 fF extracted); vx joined from the auto-zero switch to the input gates inside the cell by a Metal4 link mirrored to hold's; vx and hold on Metal3 with no clock or bottom-plate line beneath; the 1.6 pF hold capacitor beside the rows |
 | latch | 21.0 x 68.7 um | StrongARM and NOR hold latch in rows mirrored about the cell's axis, the input legs wired alike so that both inputs carry the same wire; two 0.3/1 um gates at the clock gating row's ends hold bias_en under the antenna ratio |
-| sampler | 26.6 x 21.3 um | input TG with its gates contacted on the inner side, beside no strap of vin or vin_bus; the delay stage and its 4.2 x 4.2 um capacitor at the other end |
+| sampler | 25.8 x 22.1 um | input TG with its gates contacted on the inner side, beside no strap of vin or vin_bus; the delay stage at the other end, its 4.6 x 19.5 um capacitor over the delay rhigh |
 
 ![dac_core](doc/img/dac_core.png) ![preamp](doc/img/preamp.png)
 ![latch](doc/img/latch.png) ![sampler](doc/img/sampler.png)
