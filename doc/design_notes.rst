@@ -437,9 +437,7 @@ Cause
 
 Fix
    The rhigh is 12.5 um long (37 kohm at tt). The sampler bench at the
-   nine corners reads as follows, the TG resistance is unchanged (1.81 kohm
-   at ss, sampler configuration, which passes DRC and LVS), and the az
-   switch still opens within 0.5 ns of az.
+   nine corners reads as follows.
 
    =============  ==========  =========
    Corner         Schematic   Extracted
@@ -449,11 +447,20 @@ Fix
    ff             5.74 ns     6.76 ns
    ss_hot         9.99 ns     12.26 ns
    ff_cold        5.90 ns     6.81 ns
-   ff_hot_low     5.90 ns     7.16 ns
+   ff_hot_low     5.90 ns     7.17 ns
    ss_bcs         6.58 ns     8.54 ns
    ff_wcs         9.73 ns     10.98 ns
    tt_hot_high    7.60 ns     8.87 ns
    =============  ==========  =========
+
+   The TG resistance is unchanged (1.81 kohm at ss, sampler configuration,
+   which passes DRC and LVS), and the az switch still opens within 0.5 ns
+   of az. The power-down current reads 52.3 nA at ff (powerdown bench,
+   four cells extracted) against 46.1 nA before. The rise is the channel
+   leakage of the 0.15/1 um detector NMOS, 6 nA at ff and 85 C, since long
+   NMOS channels leak more in this kit. A 0.15/0.13 um NMOS in series under
+   it cuts that to 0.2 nA, but in the sweep of the delay stage it widened
+   the spread from 1.84 to 1.98 times, so it was not taken.
 
 6.5 Auto-zero level outside its window
 --------------------------------------
