@@ -495,6 +495,82 @@ Cause
 Fix
    A 5 ns maximum step in the deck.
 
+6.7 Auto-zero level over the crossings, attempts
+------------------------------------------------
+
+Symptom
+   V_az left its 0.30 to 0.43 V window at three crossings (note 6.5).
+
+Cause
+   V_az is I_D R_L, and the constant-gm bias sets I_D from R_B and the
+   thermal voltage, so V_az follows R_L/R_B and the absolute temperature
+   as well as the process and supply.
+
+Fix
+   Two attempts were simulated on the schematic at the six crossings and
+   at tt, ss and ff with the vaz bench (signoff sim on the crossings
+   configuration, --schematic). Neither was kept.
+
+   The rhigh share of R_B, 0.54 as built, was set to 0.25, 0.75 and 1.0
+   at the same 140 kohm. The extremes moved by less than 5 mV: ss_bcs
+   read 0.282, 0.283, 0.284 and 0.286 V, ff_wcs 0.494, 0.490, 0.487 and
+   0.484 V. The split trades the passive corners against temperature and
+   leaves the spread near 1.7 against the window's 1.43.
+
+   The bias mirror and tail were widened two and four times at the same
+   length, so that the tail keeps its headroom at 1.08 V and -20 C. Every
+   corner moved up, ss_bcs to 0.298 and 0.309 V but ff_wcs to 0.525 and
+   0.552 V, so the spread grew.
+
+   The spread is set by the bias principle. A level referred to vref
+   through a replica loop would hold it, which is an architecture change
+   for a later revision. The miss stays listed with the as-built figures.
+
+6.8 Frozen hold against the pair area
+------------------------------------
+
+Symptom
+   With the DAC frozen 10 us in the b7 trial and the input at 1.0 V, the
+   top plate droops 0.161 LSB at ff and ff_hot_low, 0.197 LSB against the
+   hold node (make crossings, row top_plate_hold), against 0.1 LSB.
+
+Cause
+   Gate tunnelling of the input pair, about 110 pA at ff, which scales
+   with the gate area.
+
+Fix
+   One attempt was simulated on the schematic and not kept. The pair's
+   four halves were narrowed from 8 um to 4 um and 2 um at the same
+   length (hold bench at ff, level 1.0 V, --schematic). The droop fell
+   from 0.231 LSB to 0.108 and 0.042 LSB, and against the hold node from
+   0.265 LSB to 0.142 and 0.076 LSB. At 2 um the
+   offset over 30 draws at tt rose from 1.16 mV to 1.76 mV on the
+   schematic (offset bench, --schematic), a third of the 3 mV row's
+   margin, and the pair's flicker noise, which dominates the comparator's
+   noise estimate, doubles in rms. Over a whole conversion the droop is
+   0.045 LSB as built, so the 10 us stress case does not justify that
+   cost, and the miss stays listed.
+
+6.9 Resolve and hold stopping at the hot crossings
+--------------------------------------------------
+
+Symptom
+   With the four cells drawn, the resolve run at ff_wcs and the hold run
+   of code 253 at tt_hot_high stopped with "timestep too small" at vref
+   (make crossings).
+
+Cause
+   vref is a 100 ohm source into about 10 fF of wiring and the switches'
+   junctions, so it is the stiffest node of the deck, and a bottom-plate
+   edge met the 5 ns step limit there.
+
+Fix
+   The step limit is a parameter of both decks (5 ns), and the crossings
+   configuration sets it to 2 ns at its six corners. Both runs then
+   finished (resolve 61.1 ns at ff_wcs, hold 0.008 LSB at tt_hot_high).
+   At the locked ff corner the hold figure moved by under 0.0001 LSB at
+   2 ns against 5 ns, for a third more run time, so CI keeps 5 ns.
+
 7. Model and sequencer
 ======================
 
