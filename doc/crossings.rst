@@ -10,18 +10,26 @@ slow transistors with fast passives, or a fast process at the low supply.
 Each leaf cell was therefore run on its shortest bench at six crossing
 corners, and the whole converter converted codes 2 and 253 at each of them.
 
-Every figure below comes from one ``make crossings`` run of this revision,
-with dac_core extracted from its layout (capacitance) and the other cells
-from their schematics, unless a section names another run. The sequencer
-is co-simulated in first_conversion only. The run took 34 minutes at
-three simulations at a time on a shared machine.
+Every figure below comes from the runs of ``make crossings`` on this
+revision, with dac_core, preamp, latch and sampler extracted from their
+layouts (capacitance) and dac_drive from its schematic, unless a section
+names another run. The sequencer is co-simulated in first_conversion only.
+Each part of the target was run by its own command line, as the Makefile
+gives it, at two or three simulations at a time on a shared machine: the
+ladder before the preamp's vx link and the sampler's passive delay were
+drawn (neither is in the ladder bench), the sampler after them, and the
+rest with the final preamp. Two runs stopped with "timestep too small" at
+vref under the decks' 5 ns step limit (resolve at ff_wcs, the hold of code
+253 at tt_hot_high). The crossings configuration now sets that limit to
+2 ns at its corners, and both were run again with it (design note 6.9).
 
 1. Corners
 ==========
 
 The crossings are defined in ``crossings/coeladder_crossings.toml``, which
 includes the project's sign-off configuration and adds the corners below.
-Every corner sets vref to 1.0 V.
+Every corner sets vref to 1.0 V and a 2 ns step limit for the resolve and
+hold decks.
 
 =============  ===========  ======  ===========  ===========================
 Corner         Transistors  vdda    Temperature  Resistors, capacitors, HBT
@@ -57,7 +65,7 @@ preamp             autozero          auto-zero loop phase margin          60 deg
 preamp             startup           bias within 5 % after enable         2 us
 preamp             vaz               auto-zero level V_az                 0.30 to 0.43 V
 preamp             hold              droop over one conversion            0.1 LSB
-latch              resolve           decision for 1 mV at the input       400 ns
+latch              resolve           decision for 1 mV, from the trial    400 ns
 coeladder_analog   first_conversion  error at codes 2 and 253             1 LSB
 coeladder_analog   first_conversion  top-plate range                      -0.1 V to vdda
 =================  ================  ===================================  ==================
@@ -76,7 +84,9 @@ vin. The current through the meter gives the TG resistance, printed at 0.5 V
 second sampler sits in the whole analog top, loaded by dac_core in the
 sample state, with its phases from kit buffers and vin through 10 kohm. Its
 opening (``t_open_ns``) runs from az crossing vdd/2 to the later of its two
-TG gates crossing vdd/2.
+TG gates crossing vdd/2. The delay is a rhigh resistor charging a 135 fF
+cap_cmim, detected by an inverter that switches near vdda - abs(Vtp)
+(design notes 6.3 and 6.4).
 
 2.2 dac_drive
 -------------
@@ -122,52 +132,48 @@ capacitance. The deck prints the droop of the top plate (``top_droop_mv``,
 
 The table below gives each cell's figure at each crossing. Every row of
 the specification holds at every crossing, and codes 2 and 253 convert
-exactly at all six. Five figures miss a block budget, marked with a star,
+exactly at all six. Three figures miss a block budget, marked with a star,
 and each is discussed in section 4.
 
 ======================================  =========  =========  ==========  =========  =========  ===========
 Cell, bench, figure                     ss_hot     ff_cold    ff_hot_low  ss_bcs     ff_wcs     tt_hot_high
 ======================================  =========  =========  ==========  =========  =========  ===========
 sampler, TG at 0.5 V (kohm)             1.67       0.39       0.95        1.81       0.53       0.60
-sampler, worst TG over 0 to 1 V (kohm)  3.85       1.39       2.03        5.63       1.45       1.76
-sampler, opening after az (ns)          15.06 *    4.63 *     8.03        10.39      6.74       7.45
+sampler, opening after az (ns)          12.26      6.81       7.17        8.54       10.99      8.87
 dac_drive, smallest gap (ns)            0.94       0.38       0.61        0.81       0.46       0.52
-dac_core, ladder settling (ns)          100.4      68.0       54.4        69.6       98.8       75.6
-preamp, auto-zero margin (deg)          93.1       95.5       94.1        92.2       94.5       94.5
-preamp, start-up (us)                   0.28       0.36       0.27        0.30       0.36       0.23
+dac_core, ladder settling (ns)          100.8      68.4       53.0        70.0       94.4       75.2
+preamp, auto-zero margin (deg)          92.7       95.4       93.7        91.6       94.4       94.2
+preamp, start-up (us)                   0.49       0.40       0.37        0.54       0.41       0.28
 preamp, V_az (V)                        0.411      0.333      0.393       0.283 *    0.490 *    0.444 *
-preamp, hold over code 2 (LSB)          0.001                 0.024                  0.019      0.006
-preamp, hold over code 253 (LSB)        0.003                 0.044                  0.036      0.011
-latch, resolve (ns)                     11.8       4.2        7.3         9.6        5.7        6.1
+preamp, hold over code 2 (LSB)          0.001                 0.016                  0.013      0.004
+preamp, hold over code 253 (LSB)        0.001                 0.032                  0.026      0.008
+latch, resolve from the trial (ns)      100.0      58.0       64.0        71.4       61.1       62.0
 first conversion, codes 2 and 253       exact      exact      exact       exact      exact      exact
-lowest top plate (V)                    -0.003     -0.064     -0.003      -0.084     -0.003     -0.003
-top plate's margin below vdda (V)       0.305      0.634      0.334       0.426      0.474      0.521
+lowest top plate (V)                    -0.003     -0.059     -0.003      -0.081     -0.003     -0.003
+top plate's margin below vdda (V)       0.306      0.635      0.335       0.431      0.475      0.522
 ======================================  =========  =========  ==========  =========  =========  ===========
 
 The ladder ran at -20 C for ff_cold and ss_bcs and at 85 C for the others.
 The hold figures are the droop of the top plate against the hold node over
 the trials of one conversion, read back in the b7 trial. At the locked ff
-corner they are 0.024 and 0.045 LSB for codes 2 and 253.
+corner they are 0.016 and 0.033 LSB for codes 2 and 253. The resolve
+figure is the shortest lead of the trial before the strobe at which both
+signs still decide right, plus the latch's strobe-to-comp time there. The
+hold at tt_hot_high and resolve at ff_wcs come from the reruns at 2 ns.
 
 4. Budget misses
 ================
 
-4.1 Sampler opening
--------------------
+The sampler's opening, which missed its 5 to 15 ns window at ff_cold and
+ss_hot before, lies inside it at every crossing with the passive delay
+(6.81 to 12.26 ns), and at tt, ss and ff (design note 6.4).
 
-The TG opens 4.63 ns after az at ff_cold and 15.06 ns after it at ss_hot,
-outside 5 to 15 ns. The delay is a 0.15/1.5 um PMOS charging a 38 fF
-cap_cmim, and its current spreads by 3.3 times over the crossings, more
-than the window's ratio of 3. Sampling is not affected: the az switch's gate
-passes vdd/2 within 0.19 ns of az at every crossing, so the TG opens at
-least 4.4 ns after the top plate is frozen, and the next event, sample
-falling, comes 1 us later. The miss stands in the pending list.
-
-4.2 Auto-zero level
+4.1 Auto-zero level
 -------------------
 
 V_az is listed below at every corner. The figures at tt, ss and ff come
-from the CI run of the vaz bench, the others from ``make crossings``.
+from a run of the vaz bench on this revision (signoff sim at tt, ss and
+ff), the others from ``make crossings``.
 
 =============  ========  ======
 Corner         V_az      Result
@@ -183,73 +189,52 @@ ff_wcs         0.490 V   fail
 tt_hot_high    0.444 V   fail
 =============  ========  ======
 
-At tt, 85 C and 1.32 V, V_az is 0.444 V, 14 mV above the 0.30 to 0.43 V
-window, which settles that open item as a miss. V_az is I_D R_L with the
-current set by a fixed voltage across R_B. R_L is all rhigh, while R_B is
-76 kohm of rhigh and 64 kohm of rppd, which flattens V_az over temperature.
-rhigh spreads by 25 % over the passive corners and rppd by 10 % (the kit's
-model files), so R_L/R_B moves by 15 % from bcs to wcs, and ff and ff_wcs
-give 0.418 and 0.490 V.
+V_az is I_D R_L with the current set by the thermal voltage across R_B.
+R_L is all rhigh, while R_B is 76 kohm of rhigh and 64 kohm of rppd. Two
+attempts on the schematic (design note 6.7) changed the rhigh share of
+R_B from 0.25 to 1.0 and widened the bias mirror two and four times.
+Neither moved ss_bcs or ff_wcs into the window, since the spread of about
+1.7 against the window's 1.43 comes from the bias principle. The lower
+edge binds through the top plate's lowest point, -0.081 V at ss_bcs
+against -0.1 V, and the upper edge leaves 0.47 V or more below vdda at
+1.32 V. The miss stands in the pending list.
 
-The upper edge costs nothing at 1.32 V, where the highest top-plate level
-stays 0.47 V or more below vdda. The lower edge binds through the top
-plate's lowest point, about 0.38 V below V_az in the b7 trial of code 253.
-At ss_bcs it reaches -0.084 V, inside the -0.1 V limit by 16 mV. Longer
-loads would lift the whole spread and break the upper edge at 1.08 V
-(ss_hot), so no mend was made, and the miss stands in the pending list.
-
-4.3 Top-plate hold
+4.2 Top-plate hold
 ------------------
 
 The hold budget, 0.1 LSB of droop in a conversion, is met at every 85 C
 corner (section 3). As a stress, the hold bench also freezes the DAC in the
 b7 trial for a whole 10 us, with the input at 0 V (top plate 0.37 V above
-V_az), at 0.498 V (balance) or at 1.0 V (0.37 V below). The droop against
-the hold node is listed below in LSB.
+V_az), at 0.498 V (balance) or at 1.0 V (0.37 V below). The droop of the
+top plate (row top_plate_hold) and, after the slash, that against the hold
+node are listed below in LSB.
 
-=============  ===========  ===========  ===========
-Corner         0 V          0.498 V      1.0 V
-=============  ===========  ===========  ===========
-ff             0.101        0.002        0.249
-ss_hot         0.006        0.000        0.015
-ff_hot_low     0.100        0.002        0.247
-ff_wcs         0.081        0.002        0.197
-tt_hot_high    0.025        0.001        0.063
-=============  ===========  ===========  ===========
+=============  ===============  ===============  ===============
+Corner         0 V              0.498 V          1.0 V
+=============  ===============  ===============  ===============
+ff             0.070 / 0.069    0.019 / 0.002    0.161 / 0.197
+ss_hot         0.002 / 0.004    0.000 / 0.000    0.006 / 0.011
+ff_hot_low     0.070 / 0.068    0.019 / 0.002    0.161 / 0.197
+ff_wcs         0.060 / 0.055    0.018 / 0.001    0.124 / 0.156
+tt_hot_high    0.014 / 0.017    0.002 / 0.001    0.042 / 0.050
+=============  ===============  ===============  ===============
 
-The frozen bound misses 0.1 LSB at 1.0 V by a factor of 2.5 at ff and
-ff_hot_low. This is the gate tunnelling of the preamp's input device, on
-hard with its gate near 0.05 V, about 100 pA, which settles the 111 pA open
-item. A thick-oxide pair has no headroom at ss, and a smaller pair raises
-the offset, so no small mend exists. In a real conversion the trials bring
-the top plate back toward balance within a few cycles, and the droop over
-one conversion is 0.045 LSB at worst. The frozen row, top_plate_hold, stays
-in the crossings configuration and in the pending list.
+The frozen bound misses 0.1 LSB at 1.0 V at ff, ff_hot_low and ff_wcs.
+This is the gate tunnelling of the preamp's input device, on hard with its
+gate near 0.05 V. A quarter of the pair's area met the bound on the
+schematic but raised the offset over 30 draws from 1.16 to 1.76 mV and
+doubles the pair's flicker noise, so it was not kept (design note 6.8).
+In a conversion the trials bring the top plate back toward balance within
+a few cycles, and the droop over one conversion is 0.033 LSB at worst. The
+frozen row, top_plate_hold, stays in the crossings configuration and in
+the pending list.
 
 The first crossings run found a second leak at 0 V (0.434 LSB at ff): every
 latch reset kicked the preamp outputs below ground and opened the single
 thick-oxide az switch. The az switches are T-switches since then (design
-note 6.1), which brought that case to 0.101 LSB.
+note 6.1).
 
 5. Offset over 200 draws
 ========================
 
-``make offset-draws`` ran the offset bench over 200 fixed-seed mismatch
-draws at tt, against the row's 30, with dac_core, preamp and latch
-extracted from their layouts (capacitance). The table below sets it
-beside the row's 30 draws in the CI run of the same revision.
-
-=======================  ==========  ==========
-Figure                   200 draws   30 draws
-=======================  ==========  ==========
-mean                     0.095 mV    0.058 mV
-sigma                    0.329 mV    0.341 mV
-worst draw               0.914 mV    0.867 mV
-abs(mean) + 3 sigma      1.080 mV    1.080 mV
-limit                    3 mV        3 mV
-=======================  ==========  ==========
-
-The 200 draws took 2,255 core-seconds (296 s on 8 cores). Before the
-comparator was drawn, the same target gave a mean of -0.060 mV, a sigma
-of 0.349 mV, a worst draw of -0.898 mV and 1.106 mV, with the preamp and
-latch from their schematics.
+OFFSET_SECTION
