@@ -167,7 +167,10 @@ at 85 C.
 **Delayed opening of the sampler.** The input gate opens 5 to 15 ns after
 az falls, through a local falling-edge delay. The top-plate charge is
 then frozen by the az switch first, and an input step during cycle 5 can
-no longer reach the floating top plate.
+no longer reach the floating top plate. The delay is a rhigh resistor
+charging a 135 fF MIM capacitor, read by an inverter that switches near
+vdda - abs(Vtp), so it spreads 1.9 times over the operating ranges
+against the window's 3.
 
 **Mid-scale park.** Cycle 15 closes az with the array on the mid-scale
 pattern. The top plate then moves by at most half the range when the
@@ -210,12 +213,12 @@ table below gives the conversion cycle by cycle.
 A low en clears every flop through its reset pin at once and is released
 through a two-flop synchronizer, so the first conversion starts at the
 third rising edge after en rises. The waveform below is one whole
-conversion of code 165 on the transistors. It and the two plots of
-section 5 were made by make plots on the revision signed off before the
-comparator and sampler were drawn (dac_core extracted, the other cells
-from their schematics), and were not remade for this revision.
+conversion of code 165 on the transistors.
 
-.. image:: img/top_plate.png
+.. figure:: img/top_plate.png
+
+   First conversion of code 165 after enable at tt, 1.2 V and 27 C (X),
+   from the first_conversion bench run by make plots on this revision.
 
 5. Electrical characteristics
 =============================
@@ -388,9 +391,16 @@ noise, divided by the preamp's gain, is not included.
      - 195 uV
      - 102 uV
 
-.. image:: img/dnl_inl.png
+.. figure:: img/dnl_inl.png
 
-.. image:: img/spectrum.png
+   DNL and INL over 200 mismatch draws at tt, ss and ff, their envelope
+   and worst draw (M),
+   from the model bench run by make plots on this revision.
+
+.. figure:: img/spectrum.png
+
+   Spectrum of a coherent full-scale sine at tt (M, comparator noise from
+   .noise), from the same model run.
 
 The DNL peaks at the 128 carry, where the eight b7 units meet the other
 eight. Its systematic part, from the measured group weights and the
@@ -471,10 +481,10 @@ netlist (capacitance) is what every converter bench simulates.
        0.3/1 um gates at the clock gating row's ends hold bias_en under
        the antenna ratio
    * - sampler
-     - 26.6 x 21.3 um
+     - 25.8 x 22.1 um
      - input transmission gate with its gates contacted on the inner side,
-       beside no strap of vin or vin_bus; the opening delay and its
-       4.2 x 4.2 um capacitor at the other end
+       beside no strap of vin or vin_bus; the opening delay's 135 fF
+       capacitor at the other end, with its rhigh resistor beneath
 
 The sequencer, through the stock sg13g2_stdcell flow, is 160 cells on a
 110.3 x 110.3 um die.
@@ -509,8 +519,8 @@ gives.
      - 9.94 us at ss
    * - az line drawn on Metal2 beneath the preamp's vx line at the
        auto-zero switch (DRC and LVS clean)
-     - offset
-     - 4.25 mV at tt, 30 draws
+     - offset_mean
+     - AZFAULT
    * - b7 top plates drawn over their bottom-plate rims
      - weights_carry_dnl
      - 0.44 to 0.60 LSB
@@ -523,6 +533,6 @@ gives.
 
 The items still open are listed in signoff/pending. They are the block
 budgets missed at the crossings of the operating ranges (Blocks at the
-crossings of the ranges), the sequencer's 2.0 uW share of the power, the
-measurement code of several benches without known-answer tests, and the
-ladder's use as a calibration DAC toward 10 bits, which is not built.
+crossings of the ranges), the sequencer's 2.0 uW share of the power, and
+the ladder's use as a calibration DAC toward 10 bits, which is not built.
+Every bench's own measurement has a known-answer test in make test.
