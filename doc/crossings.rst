@@ -237,4 +237,24 @@ note 6.1).
 5. Offset over 200 draws
 ========================
 
-OFFSET_SECTION
+``make offset-draws`` ran the offset bench over 200 fixed-seed mismatch
+draws at tt, against the row's 30, with dac_core, preamp and latch
+extracted from their layouts (capacitance), on the mended preamp (loads
+in common-centroid order, balanced outputs, the vx link drawn). The table
+below sets it beside the row's 30 draws in the CI run of the same
+revision.
+
+=======================  ==========  ==========
+Figure                   200 draws   30 draws
+=======================  ==========  ==========
+mean                     -0.074 mV   CI_MEAN
+sigma                    0.348 mV    CI_SIGMA
+worst draw               -0.961 mV   CI_WORST
+abs(mean) + 3 sigma      1.116 mV    CI_3S
+limit                    3 mV        3 mV
+=======================  ==========  ==========
+
+The 200 draws took 3,340 core-seconds (1,173 s at three simulations at a
+time on a shared machine). Before the preamp was mended, the same target
+gave a mean of 0.095 mV, a sigma of 0.329 mV, a worst draw of 0.914 mV and
+1.080 mV.

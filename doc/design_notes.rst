@@ -1044,3 +1044,41 @@ Fix
    listed differ from the report's counts, sequencer_power.tcl fails
    unless the total is internal plus switching plus leakage power, and
    power.sh fails unless every part averages over exactly its window.
+
+10.3 Command benches' parts beyond the cores
+--------------------------------------------
+
+Symptom
+   In the CI run of the signed-off converter the load stood at 22 on
+   8 cores while the convert and agreement parts ran, each part taking
+   330 to 420 s against about 200 s alone.
+
+Cause
+   signoff runs the three corners of each command bench at once, and each
+   run started its parts side by side (three for convert, five for
+   agreement with three block runs beside them), more than twenty
+   simulations in all.
+
+Fix
+   Every simulation of a command bench takes one of as many lock files as
+   there are cores (benches/common/command_deck.sh), so the parts of all
+   the command benches together never ask for more cores than the machine
+   has, and a 2-core machine runs them two at a time.
+
+10.4 The az fault rerunning 30 draws
+------------------------------------
+
+Symptom
+   The planted az fault reran the 30-draw offset row, about 400 s on one
+   core, after every other run of the converter's sign-off had ended.
+
+Cause
+   The fault was aimed at the locked offset row, whose 30 draws it reran
+   serially.
+
+Fix
+   A project row, offset_mean, holds the nominal draw's offset within
+   1 mV at tt, ss and ff, the part of the 3 mV row that the 0.65 mV sigma
+   allocation leaves. The fault is aimed at it and reads about 3.1 mV at
+   tt against 0.09 mV as built (signoff sim of offset with no mismatch),
+   in three short runs.
