@@ -46,8 +46,9 @@ converter_files() {
 # benches of three corners at once, so without a limit the parts of convert
 # and agreement alone ask for more than twenty cores. Each simulation takes
 # one of as many lock files as there are cores, shared by every bench run
-# from this root, and holds it until its subshell exits.
-slots=${COELADDER_SLOTS:-$(nproc)}
+# from this root, and holds it until its subshell exits. signoff sets
+# OMP_NUM_THREADS=1, which nproc obeys, so the cores are read from getconf.
+slots=${COELADDER_SLOTS:-$(getconf _NPROCESSORS_ONLN)}
 slot_dir="$root/build/slots"
 
 take_slot() {
