@@ -711,6 +711,22 @@ def autozero_checks():
           f"exit {code}")
 
 
+# ============================================================================
+# simulator slots of the command benches
+# ============================================================================
+
+def slot_checks():
+    deck = os.path.join(ROOT, "benches", "common", "command_deck.sh")
+    with tempfile.TemporaryDirectory(prefix="logic_slots_") as folder:
+        env = dict(os.environ, SIGNOFF_DIR=folder, OMP_NUM_THREADS="1")
+        env.pop("COELADDER_SLOTS", None)
+        done = subprocess.run(["bash", "-c", f'source "{deck}"; echo "$slots"'], cwd=folder, env=env,
+                              capture_output=True, text=True)
+        cores = len(os.sched_getaffinity(0)) if os.cpu_count() is None else os.cpu_count()
+        check("slots count every core under signoff's OMP_NUM_THREADS=1",
+              done.stdout.strip() == str(cores), f"read {done.stdout.strip()!r} for {cores} cores")
+
+
 with ThreadPoolExecutor(max_workers=2) as pool:
     sampler_futures = {deck: pool.submit(sampler_runs, deck) for deck in SAMPLER_DECKS}
     drive_futures = {label: pool.submit(drive_case, *arguments) for label, arguments in DRIVE_CASES.items()}
@@ -735,6 +751,7 @@ drive_checks("two paths on at rest", drive["b5 ground held on"], {"gap_b5_ns": -
 # ---- scripts -------------------------------------------------------------------
 sequencer_power_checks()
 autozero_checks()
+slot_checks()
 flow_checks()
 icarus_checks()
 power_checks()
