@@ -1063,7 +1063,10 @@ Fix
    Every simulation of a command bench takes one of as many lock files as
    there are cores (benches/common/command_deck.sh), so the parts of all
    the command benches together never ask for more cores than the machine
-   has, and a 2-core machine runs them two at a time.
+   has, and a 2-core machine runs them two at a time. The first CI run
+   with the slots ran every command bench's simulations one at a time:
+   signoff sets OMP_NUM_THREADS=1, which nproc obeys, so the cores are
+   now read from getconf, with a known-answer test under that setting.
 
 10.4 The az fault rerunning 30 draws
 ------------------------------------
