@@ -247,10 +247,10 @@ revision.
 =======================  ==========  ==========
 Figure                   200 draws   30 draws
 =======================  ==========  ==========
-mean                     -0.074 mV   CI_MEAN
-sigma                    0.348 mV    CI_SIGMA
-worst draw               -0.961 mV   CI_WORST
-abs(mean) + 3 sigma      1.116 mV    CI_3S
+mean                     -0.074 mV   -0.061 mV
+sigma                    0.348 mV    0.368 mV
+worst draw               -0.961 mV   -0.961 mV
+abs(mean) + 3 sigma      1.116 mV    1.165 mV
 limit                    3 mV        3 mV
 =======================  ==========  ==========
 

@@ -1085,3 +1085,34 @@ Fix
    allocation leaves. The fault is aimed at it and reads about 3.1 mV at
    tt against 0.09 mV as built (signoff sim of offset with no mismatch),
    in three short runs.
+
+10.5 CI over its time on a slower machine
+-----------------------------------------
+
+Symptom
+   The clean-clone CI of this revision took 37.6 minutes and 12,786
+   core-seconds on 8 cores, against the 30-minute aim and the 11,000
+   core-second budget. The converter's rows took 23.0 minutes, its
+   faults 11.0.
+
+Cause
+   The rows' phase is bound by CPU time, about 10,000 core-seconds on
+   8 cores, and the converter's transients (agreement, convert and
+   first_conversion) are 58 % of it. This machine ran the same circuits
+   1.4 times slower than the one that measured 9,167 core-seconds: a
+   convert part took 274 core-seconds against 192, and convert at tt on
+   the circuits of that revision took 805 core-seconds here, as in this
+   run.
+
+Fix
+   Five cuts were made or tried. The simulator slots (note 10.3), the az
+   fault on the nominal offset (note 10.4) and the power transient in two
+   parts (note 10.1) are kept. A 50 ns step limit in the sequence and
+   first_conversion decks, against 20 ns, left every code and the
+   top-plate figures within 10 uV but saved only 4 % on convert and 11 %
+   on a first conversion at tt (signoff sim side by side), and was not
+   kept. Ending the weights deck's auto-zero at 1.8 us instead of 2.5 us
+   saves a fifth of its time but reads weights_sign 0.252 % at ss against
+   0.2 % (signoff sim on a copy), so the settling stays. The budget stays
+   listed as ci_time. A cut of this size needs fewer transistor-level
+   runs, which the locked rows fix.

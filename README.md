@@ -81,30 +81,31 @@ from its routed netlist or its RTL.
 | convert_typical | 1 LSB | 0 LSB | tt | convert | four drawn |
 | convert_corners | 1 LSB | 0 LSB at every corner | tt, ss, ff | convert | four drawn |
 | first_conversion | 1 LSB | 0 LSB in all 24 runs | tt, ss, ff, 8 codes | first_conversion | four drawn |
-| offset | 3 mV | 1.08 mV (mean 0.06 mV, sigma 0.34 mV) | tt, 30 draws | offset | four drawn |
-| resolve | 400 ns | 123.6 ns from the trial edge (100 ns lead, strobe to comp 23.3 ns) | ss | resolve | four drawn |
+| offset | 3 mV | 1.165 mV (mean -0.061 mV, sigma 0.368 mV) | tt, 30 draws | offset | four drawn |
+| resolve | 400 ns | 98.75 ns from the trial edge (75 ns lead, strobe to comp 23.1 ns) | ss | resolve | four drawn |
 | ladder_settle | 250 ns | 127.6 ns (-20 C), 100.8 ns (85 C) | ss | ladder | four drawn |
 | dnl | 0.5 LSB | 0.392 LSB (0.360 tt, 0.328 ss) | ff | model | model |
 | inl (stretch) | 0.5 LSB | 0.263 LSB | ff | model | model |
-| sndr (stretch) | 47 dB | 49.41 dB | ff | model | model, noise from .noise |
+| sndr (stretch) | 47 dB | 49.42 dB | ff | model | model, noise from .noise |
 | model_agreement | 1 LSB | 0 LSB | tt, ss, ff | agreement | model and four drawn |
 | agreement_carry (project) | 0 LSB | 0 LSB at 127.25 and 127.75 LSB | tt, ss, ff | agreement | model and four drawn |
-| power | 13 uW | 10.18 uW (analog 6.29, reference 1.46, sequencer 2.43) | tt | power | four drawn, routed sequencer |
-| powerdown | 300 nA | 46.1 nA | ff | powerdown | four drawn |
-| autozero_pm | 60 deg | 88.9 to 95.5 deg | tt, ss, ff | autozero | preamp drawn |
+| power | 13 uW | 10.19 uW (analog 6.30, reference 1.46, sequencer 2.43) | tt | power | four drawn, routed sequencer |
+| powerdown | 300 nA | 52.3 nA | ff | powerdown | four drawn |
+| autozero_pm | 60 deg | 89.0 to 95.6 deg | tt, ss, ff | autozero | preamp drawn, loop broken at the gates in a copy of its netlist |
 | bias_startup | 2 us | 0.21 to 0.47 us | tt, ss, ff | startup | preamp drawn |
 | sequencer_bench | 0 | 0 failures | - | sequencer | RTL and model |
 | sequencer_reset | 0 | 0 unknown outputs | - | sequencer_reset | RTL and model |
 | sequencer_route | 0 | 0 violations | - | sequencer_flow | routed netlist |
 | sequencer_setup, sequencer_hold | 0 ns | 19.63 ns, 0.131 ns | slow, fast, 5 % derate | sequencer_flow | routed netlist |
-| weights_carry_dnl (project) | 0.25 LSB | 0.068 LSB | ff | weights | four drawn |
-| weights_sign, weights_sum (project) | 0.2 %, 0.1 % | 0.107 %, 0.015 % | ss | weights | four drawn |
+| weights_carry_dnl (project) | 0.25 LSB | 0.069 LSB | ff | weights | four drawn |
+| weights_sign, weights_sum (project) | 0.2 %, 0.1 % | 0.124 %, 0.016 % | ss | weights | four drawn |
 | sampler_resistance (project) | 20 kohm | 1.81 kohm | ss | sampler | four drawn |
-| sampler_opening (project) | 5 to 15 ns | 6.2 to 12.5 ns | tt, ss, ff | sampler | four drawn |
+| sampler_opening (project) | 5 to 15 ns | 6.76 to 12.87 ns | tt, ss, ff | sampler | four drawn |
 | break_before_make (project) | above 0 ns | 0.435 ns | ff | dac_drive | four drawn |
 | autozero_level (project) | 0.30 to 0.43 V | 0.321 to 0.418 V | tt, ss, ff | vaz | four drawn |
 | top_plate_conversion (project) | 0.1 LSB | 0.033 LSB | ff, codes 2 and 253 | hold | four drawn |
 | top-plate range (project, four rows) | -0.1 V to vdda | -0.044 V lowest, 0.395 V or more below vdda | ss | convert, first_conversion | four drawn |
+| offset_mean (project) | 1 mV | -0.133 mV (-0.133 to 0.070 mV) | ff | offset without mismatch | four drawn |
 
 Each drawn cell's own configuration gives DRC 0 and an LVS match, and one
 row on the cell alone, as the table below gives. The extracted wiring is
@@ -113,52 +114,59 @@ the capacitance that the extraction adds to the cell's nets.
 | Cell | Row | Limit | Figure | Corner | LVS | Extracted wiring |
 |---|---|---|---|---|---|---|
 | dac_core | ladder_settle | 250 ns | 127.6 ns | ss | 67 devices, 35 ports | 825.2 fF, of which 56.19 fF on the top plate (45.74 fF to vssa) |
-| preamp | bias_startup | 2 us | 0.468 us | ss | 47 devices, 7 ports | 325.3 fF |
-| latch | latch_decision | 50 ns | 30.4 ns | ss | 39 devices, 8 ports | 140.3 fF |
-| sampler | sampler_resistance | 20 kohm | 1.81 kohm | ss | 13 devices, 6 ports | 38.6 fF |
+| preamp | bias_startup | 2 us | 0.475 us | ss | 47 devices, 7 ports | 328.6 fF, of which op 20.26 fF and on 20.59 fF |
+| latch | latch_decision | 50 ns | 30.2 ns | ss | 41 devices, 8 ports | 143.3 fF |
+| sampler | sampler_resistance | 20 kohm | 1.81 kohm | ss | 14 devices, 6 ports | 47.0 fF |
 
 All five planted faults are caught in that run: the missing start-up
-injector reads 9.94 us on bias_startup, the az line beneath the switch's
-vx line 4.25 mV on offset, the b7 top plates drawn over their rims 0.44 to
-0.60 LSB on weights_carry_dnl, one b6 unit wired to the b5 line 16.3 LSB
-on dnl, and dl held through sampling 18,335 failures on sequencer_bench.
-All five configurations end in SIGNOFF PASS. The blocks at the crossings
-of the operating ranges are in doc/crossings.rst, run with dac_core
-extracted before the comparator and sampler were drawn, the review in
-doc/design_review.rst
-and the failures met in doc/design_notes.rst.
+injector reads 9.95 us on bias_startup, the az line beneath the switch's
+vx line 2.68 to 3.71 mV on offset_mean (nominal offset, three corners),
+the b7 top plates drawn over their rims 0.44 to 0.60 LSB on
+weights_carry_dnl, one b6 unit wired to the b5 line 16.2 to 16.3 LSB on
+dnl, and dl held through sampling 18,335 failures on sequencer_bench. All
+five configurations end in SIGNOFF PASS, and make rules finds no
+violation of LU.a, LU.b, the wide-line spacing or the kit's antenna deck
+on the four drawn cells. The blocks at the crossings of the operating
+ranges are in doc/crossings.rst, with all four cells drawn, the review in
+doc/design_review.rst and the failures met in doc/design_notes.rst.
 
-The run took 25.4 minutes on 8 cores and 9,167 s of user and system
+The run took 37.6 minutes on 8 cores and 12,786 s of user and system
 time, against the specification's aim of 30 minutes and a budget of
-11,000 core-seconds, so a 2-core machine needs about 77 minutes of CI's
-120. The converter's sign-off took 16.7 minutes for its rows and 6.7 for
-its faults. The core-seconds below were read bench by bench from every
-process's CPU time, sampled every 0.5 s during that run (9,214 s in all,
-against the 9,167 s that time reported).
+11,000 core-seconds, so a 2-core machine would need about 107 minutes of
+CI's 120. Both are missed and listed in signoff/pending. The machine of
+this run was slower than the one that measured 9,167 core-seconds for
+the revision before: a convert part with the same circuits took 274
+core-seconds here against 192 there, and a run of that earlier circuit on
+this machine took as long as this one. The converter's sign-off took
+23.0 minutes for its rows and 11.0 for its faults. The core-seconds below
+were read bench by bench from every process's CPU time, sampled every
+0.5 s during that run (12,605 s in all).
 
 | Part | Runs | Core-seconds |
 |---|---|---|
-| agreement (model block runs, five transistor parts and the model, three corners) | 3 | 2,281 |
-| convert (three parts at three corners) | 3 | 1,732 |
-| first_conversion | 24 | 1,338 |
-| model (block runs and 200 draws) | 3 | 431 |
-| power | 1 | 338 |
-| weights | 3 | 297 |
-| offset | 30 | 280 |
-| resolve, ladder, hold, powerdown, dac_drive, sampler | 12 | 656 |
-| startup, vaz, autozero, sequencer, sequencer_reset, sequencer_flow | 12 | 29 |
-| faults: b6 on the b5 line (rebuild, model at three corners) | 3 | 393 |
-| faults: az beneath the switch's vx line (rebuild, offset over 30 draws) | 30 | 315 |
-| faults: b7 over its rims (rebuild, weights at three corners) | 3 | 257 |
-| faults: start-up injector missing, dl held | 4 | 23 |
-| make bench-test (ladder and resolve on four copies, output word) | 5 | 376 |
-| dac_core, preamp, latch and sampler sign-offs | 4 | 175 |
-| build (flow, Verilator, GDS), rule scripts and measure-test | - | 293 |
+| agreement (model block runs, five transistor parts and the model, three corners) | 3 | 2,792 |
+| convert (three parts at three corners) | 3 | 2,469 |
+| first_conversion | 24 | 2,097 |
+| model (block runs and 200 draws) | 3 | 719 |
+| offset (30 draws and the nominal draw at three corners) | 33 | 512 |
+| power (two transient parts and the sequencer's OpenSTA run) | 1 | 449 |
+| weights | 3 | 416 |
+| resolve, powerdown, ladder, hold, dac_drive, sampler | 12 | 905 |
+| startup, vaz, autozero, sequencer, sequencer_reset, sequencer_flow | 12 | 31 |
+| faults: b6 on the b5 line (model at three corners) | 3 | 649 |
+| faults: b7 over its rims (weights at three corners) | 3 | 406 |
+| faults: az beneath the switch's vx line (nominal offset at three corners) | 3 | 57 |
+| faults: start-up injector missing, dl held | 4 | 30 |
+| make bench-test (ladder and resolve on four copies, output word) | 5 | 515 |
+| make measure-test (offset search on transistors, stand-in decks and reports) | - | 136 |
+| dac_core, preamp, latch and sampler sign-offs | 4 | 263 |
+| build (flow, Verilator, GDS) and rule scripts | - | 114 |
+| not attributed to a part | - | 42 |
 
-What stays open is in `signoff/pending`: block budgets missed at the
-crossings, the sequencer's 2.0 uW share of the power (2.43 uW from
-OpenSTA, an upper bound), measurement code of several benches without
-known-answer tests, and the calibration mode, which is not built.
+What stays open is in `signoff/pending`: two block budgets missed at the
+crossings (V_az and the frozen hold), the sequencer's 2.0 uW share of the
+power (2.43 uW from OpenSTA, an upper bound), CI's time on this machine,
+and the calibration mode, which is not built.
 
 ## 4. Use
 
