@@ -5,7 +5,7 @@ coeladder  8-bit 62.5 kS/s R-2R SAR ADC, IHP SG13G2
 coeladder is an 8-bit successive-approximation ADC for the housekeeping
 monitor of an optical-link transceiver. It digitizes the temperature,
 supply, laser-bias and received-power monitor voltages over 0 to 1.0 V at
-62.5 kS/s from a 1 MHz clock, and draws 10.18 uW at 1.2 V and 27 C (6.29 uW
+62.5 kS/s from a 1 MHz clock, and draws 10.19 uW at 1.2 V and 27 C (6.30 uW
 from the analog supply and 1.46 uW from the reference on the transistors,
 and 2.43 uW for the routed sequencer, as section 6 gives). It is an R-2R
 charge-redistribution converter: a 4-bit binary cap_cmim array sets the
@@ -147,7 +147,7 @@ preamplifier is tied to its own drain through an auto-zero switch, the
 top plate on one side and a 1.6 pF hold capacitor on the other, so the
 preamp's offset is stored on the top plate and cancelled in every
 conversion. The
-converter-referred offset is 1.08 mV at abs(mean) + 3 sigma over 30
+converter-referred offset is 1.165 mV at abs(mean) + 3 sigma over 30
 mismatch draws at tt (CI run, X).
 
 **Gated ladder.** The ladder is 160 kohm units of rhigh, 1 x 108 um, and
@@ -233,7 +233,7 @@ tagged by its source:
   it acts
 - C: one drawn cell alone, extracted (the cell's own configuration)
 - M: the real-number model, with parameters from block runs on X at the
-  same corner. Its comp delay alone is a fixed 25 ns, above the 23.3 ns
+  same corner. Its comp delay alone is a fixed 25 ns, above the 23.1 ns
   strobe to comp at ss, and no code depends on it because comp is read
   500 ns after the strobe.
 - R: the sequencer's routed netlist (OpenROAD, OpenSTA)
@@ -265,23 +265,33 @@ its row sets.
      - X
    * - Offset after auto-zero, input-referred, abs(mean) + 3 sigma
      - 3 mV
-     - 1.08 mV (mean 0.06 mV, sigma 0.34 mV, 30 draws)
+     - 1.165 mV (mean -0.061 mV, sigma 0.368 mV, 30 draws)
      - tt, mismatch
+     - X
+   * - Offset without mismatch, input-referred
+     - 1 mV (project row)
+     - -0.133 mV
+     - ff
+     - X
+   * - Sampler opening after az falls
+     - 5 to 15 ns (cell budget)
+     - 6.76 to 12.87 ns
+     - tt, ss, ff
      - X
    * - Decision time for 1 mV after a full-scale residue, from the
        trial edge
      - 400 ns
-     - 123.6 ns (100 ns lead and 23.6 ns to comp)
+     - 98.75 ns (75 ns lead and 23.1 ns to comp)
      - ss
      - X
    * - Strobe to comp, 1 mV after a full-scale residue
      -
-     - 23.3 ns
+     - 23.1 ns
      - ss
      - X
    * - Strobe to comp, latch alone, 1 mV
      - 50 ns (cell budget)
-     - 30.4 ns
+     - 30.2 ns
      - ss
      - C
    * - Ladder tap settling to 1 mV
@@ -296,12 +306,12 @@ its row sets.
      - M
    * - INL, worst of 200 draws
      - 0.5 LSB (stretch)
-     - 0.216 (tt), 0.204 (ss), 0.263 (ff) LSB
+     - 0.216 (tt), 0.201 (ss), 0.263 (ff) LSB
      - tt, ss, ff
      - M
    * - SNDR, full-scale sine, worst of 200 draws
      - 47 dB (stretch)
-     - 49.50 (tt), 49.55 (ss), 49.41 (ff) dB
+     - 49.52 (tt), 49.54 (ss), 49.42 (ff) dB
      - tt, ss, ff
      - M
    * - Model against transistors, eight levels
@@ -316,17 +326,17 @@ its row sets.
      - M, X
    * - Total power at 62.5 kS/s
      - 13 uW
-     - 10.18 uW
+     - 10.19 uW
      - tt
      - X, R
    * - Powered-down current, vdda and vref
      - 300 nA
-     - 46.1 nA
+     - 52.3 nA
      - ff
      - X
    * - Auto-zero loop phase margin
      - 60 deg
-     - 88.9 deg
+     - 89.0 deg
      - ss
      - X
    * - Bias start-up, from power-down and a supply ramp
@@ -404,7 +414,7 @@ noise, divided by the preamp's gain, is not included.
 
 The DNL peaks at the 128 carry, where the eight b7 units meet the other
 eight. Its systematic part, from the measured group weights and the
-reference step, is 0.018 to 0.068 LSB (weights bench, X), and the rest is
+reference step, is 0.019 to 0.069 LSB (weights bench, X), and the rest is
 unit mismatch (0.14 % per cmim unit and 0.51 % per rhigh unit, the kit's
 figures).
 
@@ -422,7 +432,7 @@ slow input ramp at tt, 1.2 V and 27 C (power bench of the CI run).
      - Power
      - Source
    * - Analog supply (sampler, drivers, preamp, latch)
-     - 6.29 uW
+     - 6.30 uW
      - X, transient
    * - Reference (ladder while gated on, array charge)
      - 1.46 uW
@@ -432,13 +442,13 @@ slow input ramp at tt, 1.2 V and 27 C (power bench of the CI run).
      - R, OpenSTA report_power with activity from 12 back-to-back
        conversions of the routed netlist with the model
    * - Total
-     - 10.18 uW
+     - 10.19 uW
      -
 
 The sequencer figure is an upper bound. OpenSTA counts each flip-flop
 clock pin's default internal-power group on top of its conditional ones,
 and without those groups the same activity reads 1.57 uW. Powered down,
-the analog supply and reference draw 46.1 nA at ff, 1.32 V and 85 C.
+the analog supply and reference draw 52.3 nA at ff, 1.32 V and 85 C.
 
 7. Layout
 =========
@@ -516,11 +526,11 @@ gives.
    * - Start-up injector left out of the preamp bias, in the schematic
        and the layout
      - bias_startup
-     - 9.94 us at ss
+     - 9.95 us at ss
    * - az line drawn on Metal2 beneath the preamp's vx line at the
        auto-zero switch (DRC and LVS clean)
      - offset_mean
-     - AZFAULT
+     - 2.68 to 3.71 mV at tt, ss and ff, no mismatch
    * - b7 top plates drawn over their bottom-plate rims
      - weights_carry_dnl
      - 0.44 to 0.60 LSB
