@@ -705,16 +705,18 @@ schematic. The CI run is the clean-clone run of this revision.
        sheet resistance mismatched them by the whole gradient.
      - low
      - The loads stand la1 lb1 lb2 la2 between end dummies.
-     - preamp LVS match (signoff run of signoff/preamp.toml); offset row
-       in the CI run. Met.
+     - preamp LVS match in the CI run; offset 1.165 mV over 30 draws in
+       the CI run and 1.116 mV over 200 draws (make offset-draws), against
+       1.080 mV for both before. The 0.04 to 0.08 mV rise comes from a
+       sigma 0.02 to 0.03 mV larger, whose cause was not found. Met.
    * - F3
      - The extracted outputs carried op 18.8 fF against on 21.2 fF.
      - low
      - The buses over the pair run cs, op, vssa, on, the clamp gate buses
        share one track and the right clamp mirrors the left one, so the
        aztie link couples alike to both sides.
-     - Extracted op 20.26 fF and on 20.59 fF, 0.33 fF apart (signoff run
-       of signoff/preamp.toml). Met.
+     - Extracted op 20.26 fF and on 20.59 fF, 0.33 fF apart (preamp
+       sign-off in the CI run). Met.
    * - F4
      - The join of vx and vx_az was not drawn, so the top plate's path to
        the input gate ended in an unextracted wire joined by name.
@@ -748,8 +750,8 @@ schematic. The CI run is the clean-clone run of this revision.
      - low
      - Each latch input carries 35.2 fF, the extracted preamp output
        wiring (21.15 fF on the larger side) plus the 14 fF route.
-     - latch_decision 30.24 ns at ss against 50 ns (signoff run of
-       signoff/latch.toml, extracted latch). Met.
+     - latch_decision 30.24 ns at ss against 50 ns (latch sign-off in
+       the CI run, extracted latch). Met.
    * - F7
      - power.sh left the sequencer's power job running when the analog
        transient failed.
