@@ -137,7 +137,10 @@ CI's 120. Both are missed and listed in signoff/pending. The machine of
 this run was slower than the one that measured 9,167 core-seconds for
 the revision before: a convert part with the same circuits took 274
 core-seconds here against 192 there, and a run of that earlier circuit on
-this machine took as long as this one. The converter's sign-off took
+this machine took as long as this one. A second clean-clone run, after
+only documents and the pending list had changed, took 42.1 minutes and
+14,524 core-seconds for the same runs, so the machine's speed moved by a
+further eighth between the two. The first run's converter sign-off took
 23.0 minutes for its rows and 11.0 for its faults. The core-seconds below
 were read bench by bench from every process's CPU time, sampled every
 0.5 s during that run (12,605 s in all).
