@@ -24,6 +24,9 @@ STAND_INS = os.path.join(CASES, "stand_ins.spice")
 SEQUENCE = os.path.join(ROOT, "benches", "converter", "sequence.py")
 COMMAND_DECK = os.path.join(ROOT, "benches", "common", "command_deck.sh")
 
+sys.path.insert(0, os.path.join(ROOT, "benches", "comparator"))
+from preamp_break import statements  # noqa: E402
+
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
 ERROR = re.compile(r"^\s*error\b|timestep too small|aborted", re.IGNORECASE)
 PARAM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\{[^}]*\}|'[^']*'|\S+)")
@@ -42,17 +45,6 @@ def check(label, condition, detail="", known_miss=False):
 
 
 # ---- deck assembly ------------------------------------------------------------
-def statements(lines):
-    """Group continuation lines (+) with the line they continue."""
-    grouped = []
-    for line in lines:
-        if line.startswith("+") and grouped:
-            grouped[-1].append(line)
-        else:
-            grouped.append([line])
-    return grouped
-
-
 def stub_header(text):
     deck, drops = None, []
     for line in text.splitlines():
