@@ -1116,3 +1116,38 @@ Fix
    0.2 % (signoff sim on a copy), so the settling stays. The budget stays
    listed as ci_time. A cut of this size needs fewer transistor-level
    runs, which the locked rows fix.
+
+10.6 Latch and auto-zero readings on stand-ins
+----------------------------------------------
+
+Symptom
+   On ideal stand-ins (tests/test_cell_answers.py), a latch whose comp
+   moved between the 2.45 us read and the strobe read 30 ns and passed,
+   and the auto-zero margin read about 0.6 deg high with a pole at
+   10 kHz.
+
+Cause
+   The latch deck took the largest of its four delays, so a negative
+   delay was dropped. The auto-zero deck took its DC phase at 100 Hz,
+   which already holds part of the first pole's lag.
+
+Fix
+   Each latch delay must be positive, or t_ns reads 500. The DC phase is
+   the nearest multiple of 180 deg. On the extracted preamp the margin
+   moved by about 0.03 deg (signoff sim of autozero at tt, ss and ff).
+
+10.7 Converter decks without their fixture
+------------------------------------------
+
+Symptom
+   After the benches were grouped by block, first_conversion at the
+   crossings stopped with "there is no file sequencer_fixture.spice".
+
+Cause
+   converter.spice includes the fixture by a name relative to its own
+   folder, and the fixture had moved to benches/sequencer.
+
+Fix
+   The fixture sits in benches/converter beside the harness that
+   includes it, and first_conversion was run again at tt before the CI
+   run.
