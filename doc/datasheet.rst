@@ -44,7 +44,9 @@ The converter has the pins below. Digital levels are 0 and vdda.
    * - en
      - input
      - high to convert; low powers down and resets at once, with or
-       without a running clock
+       without a running clock. Hold en low until vdda is up. The
+       sequencer has no power-on reset, so with en high at power-up the
+       first drdy can carry a wrong code.
    * - dout[7:0]
      - output
      - result, valid from the rising edge of cycle 14 to the same edge of

@@ -761,3 +761,22 @@ schematic. The CI run is the clean-clone run of this revision.
      - tests/test_logic_answers.py: a deck that ngspice refuses, and one
        part failing while the other runs, each end the bench within 20 s
        with no process left. Met.
+
+12. Findings on the datasheet
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Finding
+     - Severity
+     - Repair
+     - Test or run, status
+   * - P1
+     - With en high as vdda rises, the sequencer starts unreset and its
+       first drdy can carry a wrong code; the datasheet was silent.
+     - low
+     - The datasheet's en row: hold en low until vdda is up.
+     - None; documents only.
